@@ -1,0 +1,90 @@
+* taypix threshold: 1200 e and 800 e, firing against operating-point threshold at mid-code
+.include rig.spice
+
+.param qinj=1000 vcal0=0.3 tinj=20n
+.param tclk=25n tedge0=10n
+.param clkon=0 rstlow=0
+
+* STIMULUS
+* One rising step of VCAL_HI per run. For the hit runs the clock runs, and 1200 e and
+* 800 e arrive in crossings 8 and 20, both steps upward, so no INJ edge falls between them.
+VCLK clk_src 0 pulse(0 {clkon*vdd} {tedge0-0.1n} 0.2n 0.2n {tclk/2-0.2n} {tclk})
+RCLK clk_src clk 1k
+VRST rst_n_src 0 pwl(0 {(1-rstlow)*vdd} 100n {(1-rstlow)*vdd} 100.2n {vdd})
+RRST rst_n_src rst_n 1k
+VEN en_src 0 {vdd}
+REN en_src en 1k
+VINJ inj_src 0 {vdd}
+RINJ inj_src inj 1k
+VCALH vcal_hi_src 0 pwl(0 {vcal0} {tinj-0.1n} {vcal0} {tinj+0.1n} {vcal0+qinj*qe/cinj}
++ {tinj+300n-0.1n} {vcal0+qinj*qe/cinj} {tinj+300n+0.1n} {vcal0+(qinj+800)*qe/cinj})
+RCALH vcal_hi_src vcal_hi 50
+VCALL vcal_lo_src 0 0.2
+RCALL vcal_lo_src vcal_lo 50
+
+.control
+
+* CHARGE GAIN AT 1000 E
+alterparam qinj = 1000
+reset
+tran 0.05n 60n
+meas tran base find v(xch.out) at=19n
+meas tran peak min v(xch.out) from=20n to=60n
+let gain = (base - peak)/1000
+set basev = "$&base"
+set gainv = "$&gain"
+
+* OPERATING-POINT THRESHOLD
+* VTH climbs at 2.5 mV/us with the CSA at rest, slow enough that COMP flips within
+* 0.1 mV of its DC trip point. How far VTH had to climb is the threshold.
+alterparam tramp0 = 2u
+alterparam tramp1 = 38u
+alterparam vramp0 = -0.015
+alterparam vramp1 = 0.075
+reset
+tran 20n 38u
+meas tran vnominal find v(vth) at=1.9u
+meas tran vtrip find v(vth) when v(xch.comp)=0.8 cross=1
+let op = (vtrip - vnominal)/$gainv
+set opv = "$&op"
+alterparam tramp0 = 1
+alterparam tramp1 = 2
+alterparam vramp0 = 0
+alterparam vramp1 = 0
+
+* FIRING THRESHOLD
+set lo = 400
+set hi = 2000
+repeat 9
+  let mid = ($lo + $hi)/2
+  set midv = "$&mid"
+  alterparam qinj = $midv
+  reset
+  tran 0.05n 60n
+  meas tran cmax max v(xch.comp) from=20n to=60n
+  if cmax gt 0.8
+    set hi = "$midv"
+  else
+    set lo = "$midv"
+  end
+end
+
+* HITS AT 1200 AND 800 E
+alterparam qinj = 1200
+alterparam clkon = 1
+alterparam rstlow = 1
+alterparam tinj = 215n
+reset
+tran 0.05n 560n
+meas tran h1200 find v(hit) at=237n
+meas tran h800 find v(hit) at=537n
+
+let gain_uv_per_e = $gainv*1e6
+let op_e = $opv
+let fire_e = ($lo + $hi)/2
+let fire_minus_op_e = fire_e - op_e
+let hit_1200 = h1200 gt 0.8
+let hit_800 = h800 gt 0.8
+print gain_uv_per_e op_e fire_e fire_minus_op_e hit_1200 hit_800
+.endc
+.end

@@ -1,0 +1,58 @@
+.subckt csa IN OUT CFB KG SL CB CG VREF RST_N EN VB_LOAD VB_BOOST VB_SF VB_KN VB_KP VB_STAND VB_SLOW VDD VSS
+* CFB, KG and SL are the feedback capacitor, the fast pair and the slow loop seen from OUT, and
+* CG is the cascode gate fed by the booster at CB. The channel ties them, benches break them.
+
+* INPUT BRANCH
+XM1 X IN VSS VSS sky130_fd_pr__nfet_01v8 w=12 l=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58   $ 7 uA near weak inversion, 167 uS for 6.7 fF of gate
+XM2 Y CG X VSS sky130_fd_pr__nfet_01v8_lvt w=3 l=0.35 ad=0.87 as=0.87 pd=6.58 ps=6.58   $ cascode
+XM4 Y VB_LOAD VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58   $ long load, low gm for its noise
+XCY Y VSS sky130_fd_pr__cap_mim_m3_1 w=2.1 l=2.1   $ 10 fF slows the C_F loop at 10 fF detectors
+
+* BOOSTER
+XM3 CB X VSS VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58   $ holds X near 0.45 V
+XM3P CB VB_BOOST VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ 1 uA
+XMCC VSS CB VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58   $ 17 fF puts the booster pole below the X node
+
+* FOLLOWER
+XM5 VDD Y OUT VSS sky130_fd_pr__nfet_01v8_lvt w=6 l=0.35 ad=1.74 as=1.74 pd=12.58 ps=12.58   $ drives C_F, both pairs and the preamp
+XM6 OUT VB_SF VSS VSS sky130_fd_pr__nfet_01v8 w=3 l=2 ad=0.87 as=0.87 pd=6.58 ps=6.58   $ 3 units of VB_SF, 3 uA
+XCF IN CFB sky130_fd_pr__cap_mim_m3_1 w=1.35 l=1.35   $ C_F 4.5 fF, top plate on IN
+
+* FAST LOOP
+* Complementary pairs: at rest MNA sinks what MPA sources, and a falling OUT sends all of the
+* N tail into IN. No mirror sits in the signal path.
+XMNA IN VREF TN VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ small, keeps the tail pole above the loop
+XMNB VDD KG TN VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMNT TN VB_KN VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ 60 nA discharge current
+XMPA IN VREF TP VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMPB VSS KG TP VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMPT TP VB_KP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ 60 nA
+
+* SLOW LOOP
+XMSA DS VREF TS VDD sky130_fd_pr__pfet_01v8_lvt w=3 l=6 ad=0.87 as=0.87 pd=6.58 ps=6.58   $ 18 um2, sets most of the baseline offset
+XMSB SO SL TS VDD sky130_fd_pr__pfet_01v8_lvt w=3 l=6 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XMSD DS DS VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58   $ 8 um2, small enough to charge in 1 us at power-up
+XMSM SO DS VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMST TS VB_SLOW VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ 15 nA, slews C_I at 6e4 V/s
+
+* SETTLING AMPLIFIER
+* Runs only while RST_N is low, at 30 times the current of the slow amplifier, which keeps
+* its own bias throughout, so its large mirror has nothing to relax at the release.
+XMRT RB VB_SLOW VDD VDD sky130_fd_pr__pfet_01v8_lvt w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58   $ about 30 units, short to keep VB_SLOW light
+XMRS TR RST_N RB VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMRA DR VREF TR VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58   $ 4 um2, its offset is left for the slow loop to remove
+XMRB SR SL TR VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMRD DR DR VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMRM SR DR VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMIP RST RST_N VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMIN RST RST_N VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMRE SR EN SE VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMRW SE RST SG VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+XMRX SG RST_N SG VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42   $ half-size dummy takes back the switch's charge
+
+* INTEGRATOR AND SINK
+XMEN SO EN SG VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42   $ opens while EN is low, C_I holds
+XCI SG VSS sky130_fd_pr__cap_mim_m3_1 w=11 l=11   $ C_I 250 fF
+XMK IN SG VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ leakage sink
+XMST2 IN VB_STAND VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=16 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ 30 nA standing, above 3 sigma of the pairs' offset current
+.ends csa
