@@ -26,13 +26,13 @@ foreach leak 0 20n
   let gain = (base - peak)/1000
   set gainv = "$&gain"
   alterparam tramp0 = 2u
-  alterparam tramp1 = 38u
-  alterparam vramp0 = -0.015
-  alterparam vramp1 = 0.075
+  alterparam tramp1 = 34u
+  alterparam vramp0 = -0.04
+  alterparam vramp1 = 0.088
   reset
-  tran 20n 38u
+  tran 20n 34u
   meas tran vnominal find v(vth) at=1.9u
-  meas tran vtrip find v(vth) when v(xch.comp)=0.8 cross=1
+  meas tran vtrip find v(vth) when v(xch.comp)=0.8 rise=1 from=2.01u
   let thr = (vtrip - vnominal)/$gainv
   alterparam tramp0 = 1
   alterparam tramp1 = 2

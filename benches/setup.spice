@@ -3,7 +3,7 @@
 .include thresholds.spice
 
 .param cdet=50f ileak=20n code=8 vref=0.6 pvt=0
-.param vstart=1 tramp=100n
+.param vstart=1 tramp=100n bufen=0
 .param tramp0=1 tramp1=2 vramp0=0 vramp1=0
 .param qe=1.602177e-19
 .param wcinj=1.25
@@ -41,7 +41,7 @@ RT0 t0_src t0 1k
 RT1 t1_src t1 1k
 RT2 t2_src t2 1k
 RT3 t3_src t3 1k
-VBUFEN buf_en_src 0 0
+VBUFEN buf_en_src 0 {bufen*vdd}
 RBUFEN buf_en_src buf_en 1k
 
 * LOADS

@@ -35,16 +35,16 @@ set basev = "$&base"
 set gainv = "$&gain"
 
 * OPERATING-POINT THRESHOLD
-* VTH climbs at 2.5 mV/us with the CSA at rest, slow enough that COMP flips within
+* VTH climbs at 4 mV/us with the CSA at rest, slow enough that COMP flips within
 * 0.1 mV of its DC trip point. How far VTH had to climb is the threshold.
 alterparam tramp0 = 2u
-alterparam tramp1 = 38u
-alterparam vramp0 = -0.015
-alterparam vramp1 = 0.075
+alterparam tramp1 = 34u
+alterparam vramp0 = -0.04
+alterparam vramp1 = 0.088
 reset
-tran 20n 38u
+tran 20n 34u
 meas tran vnominal find v(vth) at=1.9u
-meas tran vtrip find v(vth) when v(xch.comp)=0.8 cross=1
+meas tran vtrip find v(vth) when v(xch.comp)=0.8 rise=1 from=2.01u
 let op = (vtrip - vnominal)/$gainv
 set opv = "$&op"
 alterparam tramp0 = 1

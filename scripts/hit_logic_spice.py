@@ -1,4 +1,5 @@
 #!/usr/bin/env python3
+"""Map rtl/hit_logic.sv onto sky130_fd_sc_hd cells with Yosys and write the SPICE netlist of the cells."""
 import json
 import os
 import subprocess
@@ -91,9 +92,10 @@ def write_spice(netlist, top, output):
 def main():
     if "PDK_ROOT" not in os.environ:
         sys.exit("PDK_ROOT is not set")
+    output = Path(sys.argv[sys.argv.index("--out") + 1]) if "--out" in sys.argv else OUTPUT
     run_yosys(SCRIPT, BUILD)
     netlist = json.loads((BUILD / "hit_logic.json").read_text())
-    write_spice(netlist, "hit_logic", OUTPUT)
+    write_spice(netlist, "hit_logic", output)
 
 
 if __name__ == "__main__":

@@ -1,0 +1,56 @@
+* taypix tune: VTH at which the nominal channel fires at 1000 e at mid-code
+.include rig.spice
+
+.param qinj=1000 vcal0=0.3 tinj=20n
+
+* STIMULUS
+VCLK clk 0 0
+VRST rst_n_src 0 {vdd}
+RRST rst_n_src rst_n 1k
+VEN en_src 0 {vdd}
+REN en_src en 1k
+VINJ inj_src 0 {vdd}
+RINJ inj_src inj 1k
+VCALH vcal_hi_src 0 pwl(0 {vcal0} {tinj-0.1n} {vcal0} {tinj+0.1n} {vcal0+qinj*qe/cinj})
+RCALH vcal_hi_src vcal_hi 50
+VCALL vcal_lo_src 0 0.2
+RCALL vcal_lo_src vcal_lo 50
+
+.control
+tran 0.05n 60n
+meas tran base find v(xch.out) at=19n
+meas tran peak min v(xch.out) from=20n to=60n
+let gain = (base - peak)/1000
+set gainv = "$&gain"
+meas tran vstart find v(vth) at=19n
+set vthv = "$&vstart"
+
+* A raised VTH lowers the firing threshold by the charge gain per electron, so each
+* pass moves VTH by the remaining error and bisects the firing charge again.
+repeat 4
+  alterparam vth = $vthv
+  set lo = 500
+  set hi = 1600
+  repeat 10
+    let mid = ($lo + $hi)/2
+    set midv = "$&mid"
+    alterparam qinj = $midv
+    reset
+    tran 0.05n 60n
+    meas tran cmax max v(xch.comp) from=20n to=60n
+    if cmax gt 0.8
+      set hi = "$midv"
+    else
+      set lo = "$midv"
+    end
+  end
+  let fire = ($lo + $hi)/2
+  let next = $vthv + (fire - 1000)*$gainv
+  set firev = "$&fire"
+  set vthv = "$&next"
+end
+let vth_tuned = $vthv
+let fire_e = $firev
+print vth_tuned fire_e
+.endc
+.end
