@@ -1,6 +1,6 @@
 comparator block bench
 
-.param trip=0 amp=0
+.param trip=0 amp=0 shift=0
 
 * SUPPLIES
 vsupply vdd 0 {vdd}
@@ -13,8 +13,8 @@ iref vb 0 1u
 cline vb vddc 1p
 
 * PREAMP STAND-IN
-* The common mode sits at the ends of its 0.35 to 0.6 V range at the extreme corners.
-vcommon common 0 {pvt == 1 ? 0.6 : pvt == 2 ? 0.35 : 0.45}
+* The preamp's output common mode at each corner, and its 34 kOhm output resistance.
+vcommon common 0 {(pvt == 1 ? 0.82 : pvt == 2 ? 0.73 : 0.77) - shift}
 * Overdrive steps from 100 mV on the far side of the trip point, 300 mV swings held for 30 ns,
 * then a 6 mV/us ramp through the trip point and back.
 vstep step 0 dc 0 ac 1 pwl(
@@ -32,8 +32,8 @@ bpulse pulse step v = {amp}*u(time-5n)*((time-5n)/5n)*exp(1-(time-5n)/5n)
 vtrip diff pulse dc {trip}
 epos sourcep common diff 0 0.5
 eneg sourcen common diff 0 -0.5
-rpos sourcep inp 70k
-rneg sourcen inn 70k
+rpos sourcep inp 34k
+rneg sourcen inn 34k
 
 * DEVICE UNDER TEST
 xdut inp inn out vb vdd 0 comparator
@@ -60,17 +60,27 @@ set tripupvolts = "$&tripup"
 dc vtrip 40m -40m -20u
 let above = v(out) gt $halfdcvolts
 let tripdown = 40m - 20u*mean(above)*length(above)
-let trip_mv = $tripvolts*1e3
+let offset_mv = $tripvolts*1e3
 let hysteresis_mv = ($tripupvolts - tripdown)*1e3
-print trip_mv hysteresis_mv
+print offset_mv hysteresis_mv
+
+* TRIP POINT 30 MV LOWER IN COMMON MODE
+* At ff_hot this is the preamp's lowest common mode of 0.70 V, where the tail has the least headroom.
+alterparam shift = 0.03
+reset
+dc vtrip -40m 40m 20u
+meas dc low_common_v find v(diff) when v(out)=$halfdcvolts
+let low_common_shift_mv = (low_common_v - $tripvolts)*1e3
+print low_common_shift_mv
+alterparam shift = 0
 alterparam trip = $tripvolts
 reset
 
 * INPUT CAPACITANCE AT THE TRIP POINT
 op
 ac lin 1 100meg 100meg
-let cinp_ff = 1e15*imag((v(sourcep)-v(inp))/70e3/v(inp))/(2*pi*100e6)
-let cinn_ff = 1e15*imag((v(sourcen)-v(inn))/70e3/v(inn))/(2*pi*100e6)
+let cinp_ff = 1e15*imag((v(sourcep)-v(inp))/34e3/v(inp))/(2*pi*100e6)
+let cinn_ff = 1e15*imag((v(sourcen)-v(inn))/34e3/v(inn))/(2*pi*100e6)
 print cinp_ff cinn_ff
 
 * DELAYS

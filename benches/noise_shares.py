@@ -1,5 +1,3 @@
-"""Post step of the noise bench: the largest device shares of the ENC."""
-
 import os
 import re
 import sys

@@ -1,5 +1,3 @@
-"""Trim bench: each code's operating-point threshold for one mismatch sample, and the code nearest 1000 e."""
-
 import os
 import re
 import subprocess

@@ -16,7 +16,7 @@ XMCC VSS CB VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4
 * FOLLOWER
 XM5 VDD Y OUT VSS sky130_fd_pr__nfet_01v8_lvt w=6 l=0.35 ad=1.74 as=1.74 pd=12.58 ps=12.58   $ drives C_F, both pairs and the preamp
 XM6 OUT VB_SF VSS VSS sky130_fd_pr__nfet_01v8 w=3 l=2 ad=0.87 as=0.87 pd=6.58 ps=6.58   $ 3 units of VB_SF, 3 uA
-XCF IN CFB sky130_fd_pr__cap_mim_m3_1 w=1.35 l=1.35   $ C_F 4.5 fF, top plate on IN
+XCF IN CFB sky130_fd_pr__cap_mim_m3_1 w=1.5 l=1.5   $ C_F 5.4 fF, 4.3 fF at the low MIM corner; top plate on IN
 
 * FAST LOOP
 * Complementary pairs: at rest MNA sinks what MPA sources, and a falling OUT sends all of the

@@ -16,9 +16,9 @@ XINT OUT_TH VTH SRC SRC sky130_fd_pr__pfet_01v8 w=30 l=0.37 ad=8.7 as=8.7 pd=60.
 * LOADS
 * Poly loads in place of NMOS diodes. Diodes small enough for a sub-ns pole give about 18 mV of input
 * offset sigma at this gain, and these resistors about 0.6 mV.
-* About 34 kOhm, which keeps the pole under 0.9 ns with 10 fF per output and high resistors (gain 1.15 at tt)
-XRS OUT_SIG COMMON VSS sky130_fd_pr__res_high_po w=0.35 l=35
-XRT OUT_TH COMMON VSS sky130_fd_pr__res_high_po w=0.35 l=35
+* About 59 kOhm for a gain near 2 at tt, with the pole near 1.5 ns
+XRS OUT_SIG COMMON VSS sky130_fd_pr__res_high_po w=0.35 l=61
+XRT OUT_TH COMMON VSS sky130_fd_pr__res_high_po w=0.35 l=61
 * Sets the output common mode near 0.8 V. It carries the constant total current, so its size costs no speed
 XCM COMMON COMMON VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 

@@ -1,5 +1,4 @@
 #!/usr/bin/env python3
-"""Map rtl/hit_logic.sv onto sky130_fd_sc_hd cells with Yosys and write the SPICE netlist of the cells."""
 import json
 import os
 import subprocess

@@ -1,5 +1,3 @@
-"""Tune VTH at each corner so that the nominal channel fires at 1000 e at mid-code, and write benches/thresholds.spice."""
-
 import re
 import subprocess
 import sys

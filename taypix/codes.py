@@ -1,5 +1,3 @@
-"""Choice of a channel's trim code from its threshold at each code."""
-
 import math
 
 

@@ -1,5 +1,3 @@
-"""Each device's share of the output noise, read from an ngspice ASCII raw file of a .noise run."""
-
 import math
 import re
 

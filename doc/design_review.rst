@@ -1,0 +1,146 @@
+Design review
+=============
+
+The channel plan was reviewed before any design work, and a second review of the plan
+added four cases. The table gives each finding, how serious it is, what was done, and the
+run that shows it. Figures are from schematic runs of the first-cut channel, by the bench
+named in the last column; corner figures are listed as tt / ss_cold / ff_hot.
+
+Findings of the first review
+----------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 12 30 22
+
+   * - 
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Shown by
+   * - R1
+     - A fast path whose discharge reaches IN only in part returns 8000 e in 39 to 58 ns, and
+       at 25 nA crossing 4 reads none.
+     - Blocks the recovery row, can break the sequence.
+     - Two complementary weak-inversion pairs share the gates. At rest the N pair sinks what
+       the P pair sources, and a falling output sends the whole N tail (60 nA) into IN.
+     - ``sequence``: recovery_ns, and past1500_ns for the 1500 e pulse. RECOVERY_R1
+   * - R2
+     - Static VCAL levels inject equal charge on every INJ edge, and the falling edge lands in
+       the sequence.
+     - Blocks the sequence row or makes recovery measure the INJ edge.
+     - INJ stays high and VCAL_HI climbs as a staircase through 50 Ohm, each step sized from
+       the corner's C_inj. Other benches keep 300 ns between injections.
+     - ``sequence``: q1_e to q4_e, integrated from the C_inj current. CHARGE_R2
+   * - R3
+     - A preamp of gain 10 is too slow, so the firing threshold sits 230 to 490 e above the
+       operating-point threshold.
+     - Blocks hit_1200e or the trim.
+     - The preamp has a gain near 2 with poly loads (pole about 1.5 ns), and the comparator
+       supplies the rest.
+     - ``threshold``: fire_minus_op_e at every corner (the row fire_minus_op). FIRE_R3
+   * - R4
+     - A CSA slow enough to peak at 10 ns leaves 38 degrees at 100 fF.
+     - Blocks fast_loop_pm.
+     - No fixed peaking time. C_F is 5.4 fF and the pair devices small, so the pairs' tail
+       pole stays above the loop, and 10 fF on the CSA's high-impedance node keeps the C_F
+       loop below the follower's pole at 10 fF.
+     - ``stability``: fast_pm_deg, the lower of the breaks at the pair's gate and at the
+       follower output, at 10, 25, 50 and 100 fF, 0 and 20 nA. PM_R4
+   * - R5
+     - The ENC budget left out most of the parallel noise.
+     - Risks the ENC row extracted at ff_hot.
+     - Input branch 7 uA, C_F 5.4 fF, leakage shot noise modelled as exactly 2qI.
+     - ``noise``: enc_e, with each device's share from its post step. ENC_R5
+   * - R6
+     - The trim LSB came out near twice the plan's.
+     - Degrades the trimmed dispersion.
+     - The unit current is set by the VB_DAC reference from the measured preamp and charge
+       gain.
+     - ``trim``: lsb_e of each sample. LSB_R6
+   * - R7
+     - A slow loop quiet after 8000 e needs 6 us or more at power-up.
+     - Blocks power_up, or the sequence with a fast loop.
+     - While RST_N is low a settling amplifier at 30 times the slow amplifier's current drives
+       the integrator, and it is switched off at the release. The slow amplifier keeps its
+       own bias, so nothing relaxes at the release.
+     - ``sequence``: baseline4_mv before crossing 4; ``startup``: matched. BASELINE_R7
+   * - R8
+     - Comparator edges near CLK are lost, and a set gated by P gives a false hit when the
+       comparator stays high across an edge.
+     - The gated set blocks the sequence.
+     - P steers only the latches' D inputs and clears, never a clock. The remaining window is
+       stated.
+     - The sequence row (the comparator stays high across an edge). The gate-level cases 50 ps
+       before and 200 ps after CLK come with the logic bench, which is not built yet; the
+       transistor-level block bench shows both edges lost at every corner.
+   * - R9
+     - Logic power is 7.5 to 8.5 uW, not 5 to 6.
+     - Minor.
+     - Budget updated.
+     - ``power``: total_uw. POWER_R9
+   * - R10
+     - NMOS trim sinks starve a load after large pulses and bend the top codes.
+     - Blocks the sequence with R1, breaks the top codes.
+     - PMOS unit sources add current into poly loads, which cannot starve.
+     - ``trim_ends`` at codes 0 and 15, once at every corner outside CI. TRIMENDS_R10
+   * - R11
+     - Power-up and EN release start the slow loop with its sink off, so a 0 e crossing hits
+       and the output parks below VREF for 8 to 40 us.
+     - Blocks power_up, false hit after EN rises.
+     - The settling amplifier runs while RST_N is low, the integrator holds while EN is low,
+       and EN changes only under RST_N.
+     - ``startup``: matched; ``mode_change`` once at every corner outside CI. MODE_R11
+
+Cases of the second review
+--------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 12 30 22
+
+   * - 
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Shown by
+   * - 1
+     - The fast path's offset current exceeds the slow loop's standing current, so the sink cuts
+       off in some channels and their threshold moves with leakage.
+     - Threshold shift out of limit in a few percent of channels.
+     - The complementary pairs have no mirror in the signal path, and the standing source is
+       30 nA, above 3 sigma of the pairs' offset current. The sink never fell below 5 nA at zero
+       leakage in 30 samples.
+     - Own row leakage_shift_samples: the shift in every one of 10 mismatch samples. SHIFT_C1
+   * - 2
+     - A 1 us reset is too short to bias the input of a 100 fF detector.
+     - False or lost hits after power-up.
+     - RST_N stays low for 4 us after the supplies and biases in the start-up bench, which the
+       datasheet will state as the minimum.
+     - Own row power_up_100f (0 and 20 nA); ``mode_change`` at 100 fF, 0 and 20 nA at every
+       corner. STARTUP_C2
+   * - 3
+     - The margin rows leave out the loop through C_F, which is worst at 10 fF.
+     - A ringing amplifier passes the row.
+     - The stability bench also breaks the loop at the follower output, ahead of C_F and the
+       pair's gate, and reports the lower of the two margins.
+     - ``stability``: pair_pm_deg, follower_pm_deg, fast_pm_deg.
+   * - 4
+     - The test buffer is never simulated on, and a PMOS follower has no headroom at 1.71 V.
+     - A dead buffer meets every row.
+     - Three open-loop followers (PMOS up, NMOS down, PMOS up), 137 mV or more of headroom at
+       every corner and crossing in its block bench.
+     - Own rows monitor_gain_1000e and monitor_gain_8000e (buffer on, 5 pF on MON). MONITOR_C4
+
+Changes from the plan
+---------------------
+
+The first cut departs from the plan in these places. They have not yet had the independent
+review that a change of architecture needs, and that review is listed as open.
+
+- Fast loop: two complementary pairs in place of one pair and a mirror.
+- Slow loop: a standing current of 30 nA, and a separate settling amplifier in place of a
+  boosted tail.
+- CSA: one follower, with 10 fF on the high-impedance node.
+- Preamp: poly loads to a shared diode in place of NMOS diode loads.
+- Test buffer: three followers in place of one PMOS follower and an output switch.

@@ -1,0 +1,144 @@
+Design failures
+===============
+
+Each entry gives what was seen, why, and what changed. Figures are from schematic runs at
+tt unless a corner is named.
+
+CSA
+---
+
+Slow-loop offset that moved with leakage
+  The first slow transconductor had an NMOS input pair, and the CSA output sat 19 mV off
+  VREF. Its two drains sat 1 V apart (mirror diode against the sink gate), and drain-induced
+  barrier lowering did the rest. The pair is now PMOS with an NMOS mirror whose drains both
+  sit near the sink gate's level.
+
+Fast-pair margin read with C_F held at ground
+  The first loop-break bench held the feedback capacitor's plate at AC ground while it
+  broke the pair's gate, so the pair loop read as unstable. The plate now follows OUT in
+  that break.
+
+Fast-pair tail pole
+  With C_F near 3 fF and pair devices of 2 um2, the loop through the pair had 16 degrees of
+  margin at 100 fF. The pairs' common-source nodes add a pole near 10 MHz, and its effect
+  scales with the tail capacitance over C_F. C_F is now 5.4 fF and the pair devices 0.5 um2,
+  which holds 52 degrees at ff_hot, where the MIM capacitors are 20% low.
+
+Feedback loop through the follower at 10 fF
+  One follower driving C_F, both pairs and the preamp's 25 fF gave 40 degrees at 10 fF.
+  A second follower for the preamp fixed the margin but put 8 mV rms of follower mismatch
+  on the baseline. One follower stays, and 10 fF of MIM on the high-impedance node slows
+  the C_F loop instead, for 59 degrees or more at every listed detector.
+
+Sink cut off in mismatch samples
+  Thirty fixed-seed samples needed 0 to 29 nA of sink at zero leakage against a 5 nA
+  standing current, because the two fast pairs' offsets put up to 8 nA rms into IN. Where
+  the sink cut off, the output moved by up to 30 mV between 0 and 20 nA. The standing
+  source is now 30 nA, and the sink never fell below 5 nA at zero leakage in 30 samples.
+  ENC rose by 9 e.
+
+Reset boost of the slow transconductor
+  Raising its tail 20 times while RST_N was low left a 16 to 66 mV dip at the release that
+  took several microseconds to recover, because the large mirror gates had to relax from
+  the boosted current. A separate settling amplifier now runs only while RST_N is low, and
+  the slow transconductor keeps its own bias throughout.
+
+Charge from the settling amplifier's switch
+  Opening the switch onto the integrator at the release put 2.4 mV on the sink gate, and
+  the baseline then took a microsecond to return. A half-size dummy driven by RST_N takes
+  the charge back.
+
+Power-up slower than the reset
+  At power-up the slow transconductor's mirror gates (about 150 fF) charged from 7.5 nA
+  for several microseconds, and the baseline drifted after RST_N rose. The mirror devices
+  were cut to 8 um2, and RST_N is held low for 4 us after the supplies in the start-up
+  bench.
+
+Fast loop at ff_hot with a low MIM corner
+  With C_F at 4.5 fF the fast loop kept 47 degrees at ff_hot and 100 fF, because the MIM
+  capacitors there are about 20% low and the loop's crossover rises with them. Raising the
+  pairs' current for the recovery made it worse. C_F is now 5.4 fF at 60 nA.
+
+Benches and stand-ins
+---------------------
+
+Recovery read at the comparator
+  The first recovery figure timed the comparator's fall, which at ss_cold adds 10 to 15 ns
+  after the CSA output is already back. The figure is now the time for the CSA output to
+  return above VTH, as the plan defines it, and the comparator's fall is printed beside it.
+
+Bias lines that took 23 us to come up
+  The column stand-in's 1 pF of line decoupling charged from references of 15 to 60 nA.
+  Each reference is now eight units at eight times the current, and the start-up bench
+  leaves the line decoupling out, because bringing the column up is the column's task.
+
+Operating points that needed gmin stepping at every point
+  DC sweeps of VREF or VTH took half a second a point, because the closed slow loop made
+  each Newton solve fall back to gmin stepping. Thresholds are now read from a transient in
+  which VTH climbs at 4 mV/us, which lands within 0.1 mV of the DC trip point.
+
+Preamp and trim DAC
+-------------------
+
+Pair headroom
+  Pair devices of W=11 L=1 needed a source-gate drop of 1.04 V, which left the tail no room
+  at ss_cold. They are now W=30 L=0.37.
+
+Diode loads
+  Diode loads small enough for a sub-nanosecond pole gave 17.9 mV rms of offset. Poly
+  resistors to a shared NMOS diode give 2.3 mV and cannot starve, so they also remove the
+  slow recovery of a starved diode.
+
+DAC switches and steps
+  Low-threshold switches in triode put the unit drains on the outputs (1.36 ns pole).
+  Regular PMOS switches at L=0.5 now run as cascodes. Units of W=1 L=4 gave steps of 0.6 to
+  2.2 mV across seeds. Units of W=0.42 L=10 in strong inversion give about 2.7% a unit.
+
+Comparator
+----------
+
+Slow first stage
+  A plain two-stage comparator took 18 to 24 ns at 10 mV of overdrive, because the first
+  stage's output rested at ground. A clamp driven from the second stage now holds it near
+  the second stage's trip point and turns off as the stage trips.
+
+Offset of the low-threshold pair
+  The low-threshold PMOS pair of 4 um2 gave about 9 mV rms of offset, because that device's
+  mismatch constant is 10.9 mV um. Referred to the CSA output it was the largest term of the
+  threshold spread (245 e rms before trim). An nfet_01v8 pair of 3.6 um2, which suits the
+  preamp's 0.73 to 0.82 V output common mode, gives 3.2 mV rms over 80 seeds.
+
+Comparator stuck high, then slow
+  The rest clamp conducted both ways and pinned the first stage's output to the mirror
+  node; the second stage now trips about 40 mV below the mirror. A single PMOS second stage
+  had too little gain per current for a fast rise; it is now differential against the
+  mirror node.
+
+Comparator chatter on a slow ramp
+  With a faster second stage, the rest clamp's start-up current came back through the 5 ns
+  mirror pole and gave 4 to 10 edges on a slow ramp when the overdrive was under 0.3 mV. The
+  second stage stays at 1.25 uA with a 1:1 output mirror, for 2 edges in every sample tried.
+
+Hit logic
+---------
+
+Output without a driver after mapping
+  Yosys treated the kit cells as unknown and could not see their pin directions. The
+  Liberty file is now read first, with read_liberty -lib.
+
+Clock power near zero
+  An ideal source gets the pin's charge back on the falling edge. The bench counts the
+  rising-edge charge only, as a real driver draws it.
+
+Test buffer
+-----------
+
+Headroom of a single PMOS follower
+  A PMOS follower from a 0.6 V input left 0.1 V or less for its current source at ss_cold,
+  1.71 V. Three open-loop followers now shift up, down and up again, and every stage keeps
+  137 mV or more at each corner and crossing.
+
+Charge into IN at turn-on
+  The first stage's gate accumulated while its source was held at VSS, and 11 fC went into
+  IN when BUF_EN rose. Its source is now held at VDD while off, with a drain switch for the
+  leakage that this caused, leaving about 2 fC.
