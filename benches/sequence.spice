@@ -36,12 +36,12 @@ RCALL vcal_lo_src vcal_lo 50
 .meas tran h5 find v(hit) at={tq1+5*tclk-3n}
 
 * RECOVERY AND TIME PAST THRESHOLD
-* The 8000 e pulse has returned once the CSA output is back above VTH, and the
-* comparator's fall follows.
+* The 8000 e pulse has returned once the CSA output is back above VTH. COMP must
+* fall after the 1500 e pulse before the next crossing's charge, or that charge
+* makes no new edge.
 .meas tran up1 when v(xch.comp)={vdd/2} rise=1 from={tq1-1n}
 .meas tran down1 when v(xch.comp)={vdd/2} fall=1 from={tq1-1n}
 .meas tran back2 when v(xch.out)=v(vth) rise=1 from={tq1+tclk+1n}
-.meas tran down2 when v(xch.comp)={vdd/2} fall=1 from={tq1+tclk}
 
 * BASELINE BEFORE CROSSING 4
 .meas tran base0 find v(xch.out) at={tq1-1n}
@@ -57,9 +57,9 @@ RCALL vcal_lo_src vcal_lo 50
 
 .meas tran matched param='(h1 > 0.9 ? 1 : 0) + (h2 > 0.9 ? 1 : 0) + (h3 < 0.9 ? 1 : 0) + (h4 > 0.9 ? 1 : 0) + (h5 < 0.9 ? 1 : 0)'
 .meas tran recovery_ns param='(back2 - tq1 - tclk)*1e9'
-.meas tran comp_recovery_ns param='(down2 - tq1 - tclk)*1e9'
 .meas tran past1500_ns param='(down1 - up1)*1e9'
 .meas tran fire1500_ns param='(up1 - tq1)*1e9'
+.meas tran clear1500_ns param='(down1 - tq1)*1e9'
 .meas tran baseline4_mv param='(base4 - base0)*1e3'
 .meas tran q1_e param='abs(qs1)/qe'
 .meas tran q2_e param='abs(qs2)/qe'

@@ -47,7 +47,7 @@ alterparam qinj = 8000
 foreach code 0 15
   alterparam code = $code
   reset
-  tran 0.05n 80n
+  tran 0.05n 150n
   meas tran down when v(xch.comp)=0.8 fall=1 from=20n
   let rec = (down - 20n)*1e9
   set rec{$code} = "$&rec"

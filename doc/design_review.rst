@@ -3,8 +3,9 @@ Design review
 
 The channel plan was reviewed before any design work, and a second review of the plan
 added four cases. The table gives each finding, how serious it is, what was done, and the
-run that shows it. Figures are from schematic runs of the first-cut channel, by the bench
-named in the last column; corner figures are listed as tt / ss_cold / ff_hot.
+run that shows it. Figures are from the schematic, by ``signoff run signoff/taypix.toml`` unless the last
+column names a run outside CI (``make review``); corner figures are listed as
+tt / ss_cold / ff_hot.
 
 Findings of the first review
 ----------------------------
@@ -24,21 +25,21 @@ Findings of the first review
      - Blocks the recovery row, can break the sequence.
      - Two complementary weak-inversion pairs share the gates. At rest the N pair sinks what
        the P pair sources, and a falling output sends the whole N tail (60 nA) into IN.
-     - ``sequence``: recovery_ns, and past1500_ns for the 1500 e pulse. RECOVERY_R1
+     - ``sequence``: recovery_ns, and past1500_ns for the 1500 e pulse. recovery_ns 30.9 / 36.0 / 28.4 ns, past1500_ns 10.5 / 18.9 / 7.9 ns. At ss_cold COMP is still high when the next charge arrives (row comparator_clear_1500e, open).
    * - R2
      - Static VCAL levels inject equal charge on every INJ edge, and the falling edge lands in
        the sequence.
      - Blocks the sequence row or makes recovery measure the INJ edge.
      - INJ stays high and VCAL_HI climbs as a staircase through 50 Ohm, each step sized from
        the corner's C_inj. Other benches keep 300 ns between injections.
-     - ``sequence``: q1_e to q4_e, integrated from the C_inj current. CHARGE_R2
+     - ``sequence``: q1_e to q4_e, integrated from the C_inj current. 1501, 7988, 9 and 1500 e at tt, and within 0.4% at the other corners.
    * - R3
      - A preamp of gain 10 is too slow, so the firing threshold sits 230 to 490 e above the
        operating-point threshold.
      - Blocks hit_1200e or the trim.
      - The preamp has a gain near 2 with poly loads (pole about 1.5 ns), and the comparator
        supplies the rest.
-     - ``threshold``: fire_minus_op_e at every corner (the row fire_minus_op). FIRE_R3
+     - ``threshold``: fire_minus_op_e at every corner (the row fire_minus_op). 232 / 304 / 206 e, so this finding is still open. The preamp's pole (about 1.9 ns with the comparator's 18 fF) and the comparator's firing excess (about 8 mV at its input) both add to it.
    * - R4
      - A CSA slow enough to peak at 10 ns leaves 38 degrees at 100 fF.
      - Blocks fast_loop_pm.
@@ -46,25 +47,25 @@ Findings of the first review
        pole stays above the loop, and 10 fF on the CSA's high-impedance node keeps the C_F
        loop below the follower's pole at 10 fF.
      - ``stability``: fast_pm_deg, the lower of the breaks at the pair's gate and at the
-       follower output, at 10, 25, 50 and 100 fF, 0 and 20 nA. PM_R4
+       follower output, at 10, 25, 50 and 100 fF, 0 and 20 nA. Lowest 52.2 degrees (ff_hot, 10 fF, follower break); cascode 74.3, slow loop 79.4.
    * - R5
      - The ENC budget left out most of the parallel noise.
      - Risks the ENC row extracted at ff_hot.
      - Input branch 7 uA, C_F 5.4 fF, leakage shot noise modelled as exactly 2qI.
-     - ``noise``: enc_e, with each device's share from its post step. ENC_R5
+     - ``noise``: enc_e, with each device's share from its post step. 117.1 / 116.4 / 124.4 e. Largest shares at tt: input device 75 e, sink 57 e, N pair 28 e, leakage 28 e, N tail 24 e, standing source 24 e.
    * - R6
      - The trim LSB came out near twice the plan's.
      - Degrades the trimmed dispersion.
      - The unit current is set by the VB_DAC reference from the measured preamp and charge
        gain.
-     - ``trim``: lsb_e of each sample. LSB_R6
+     - ``trim``: lsb_e of each sample. 76.6 e on average over 40 samples at a 65 nA unit; 178 e rms before trim and 39.4 e after.
    * - R7
      - A slow loop quiet after 8000 e needs 6 us or more at power-up.
      - Blocks power_up, or the sequence with a fast loop.
      - While RST_N is low a settling amplifier at 30 times the slow amplifier's current drives
        the integrator, and it is switched off at the release. The slow amplifier keeps its
        own bias, so nothing relaxes at the release.
-     - ``sequence``: baseline4_mv before crossing 4; ``startup``: matched. BASELINE_R7
+     - ``sequence``: baseline4_mv before crossing 4; ``startup``: matched. baseline4_mv 2.2 / -0.6 / 3.3 mV; power_up met at every corner.
    * - R8
      - Comparator edges near CLK are lost, and a set gated by P gives a false hit when the
        comparator stays high across an edge.
@@ -78,19 +79,19 @@ Findings of the first review
      - Logic power is 7.5 to 8.5 uW, not 5 to 6.
      - Minor.
      - Budget updated.
-     - ``power``: total_uw. POWER_R9
+     - ``power``: total_uw. 42.6 uW at tt.
    * - R10
      - NMOS trim sinks starve a load after large pulses and bend the top codes.
      - Blocks the sequence with R1, breaks the top codes.
      - PMOS unit sources add current into poly loads, which cannot starve.
-     - ``trim_ends`` at codes 0 and 15, once at every corner outside CI. TRIMENDS_R10
+     - ``trim_ends`` at codes 0 and 15, once at every corner outside CI. Steps at the ends stay even: 75 / 75 e at tt, 93 / 90 e at ss_cold, 62 / 61 e at ff_hot (codes 0 to 1 and 14 to 15). Thresholds at codes 0 and 15: 175 and 1289 e at tt, -34 and 1326 e at ss_cold, 305 and 1225 e at ff_hot. COMP falls 47 / 35 ns after 8000 e at codes 0 / 15 at tt, 84 / 44 ns at ss_cold and 37 / 32 ns at ff_hot; the slow fall of the comparator and the low threshold at code 0 set these, not a starved load.
    * - R11
      - Power-up and EN release start the slow loop with its sink off, so a 0 e crossing hits
        and the output parks below VREF for 8 to 40 us.
      - Blocks power_up, false hit after EN rises.
      - The settling amplifier runs while RST_N is low, the integrator holds while EN is low,
        and EN changes only under RST_N.
-     - ``startup``: matched; ``mode_change`` once at every corner outside CI. MODE_R11
+     - ``startup``: matched; ``mode_change`` once at every corner outside CI. ``mode_change`` at 100 fF, 0 and 20 nA: both crossings right at every corner, baseline within 1.2 mV of VREF.
 
 Cases of the second review
 --------------------------
@@ -111,14 +112,14 @@ Cases of the second review
      - The complementary pairs have no mirror in the signal path, and the standing source is
        30 nA, above 3 sigma of the pairs' offset current. The sink never fell below 5 nA at zero
        leakage in 30 samples.
-     - Own row leakage_shift_samples: the shift in every one of 10 mismatch samples. SHIFT_C1
+     - Own row leakage_shift_samples: the shift in every one of 10 mismatch samples. Largest shift 14.1 e over 10 samples; the nominal channel shifts 8.8 to 13.2 e.
    * - 2
      - A 1 us reset is too short to bias the input of a 100 fF detector.
      - False or lost hits after power-up.
      - RST_N stays low for 4 us after the supplies and biases in the start-up bench, which the
        datasheet will state as the minimum.
      - Own row power_up_100f (0 and 20 nA); ``mode_change`` at 100 fF, 0 and 20 nA at every
-       corner. STARTUP_C2
+       corner. Met at every corner with 0 and 20 nA.
    * - 3
      - The margin rows leave out the loop through C_F, which is worst at 10 fF.
      - A ringing amplifier passes the row.
@@ -130,7 +131,7 @@ Cases of the second review
      - A dead buffer meets every row.
      - Three open-loop followers (PMOS up, NMOS down, PMOS up), 137 mV or more of headroom at
        every corner and crossing in its block bench.
-     - Own rows monitor_gain_1000e and monitor_gain_8000e (buffer on, 5 pF on MON). MONITOR_C4
+     - Own rows monitor_gain_1000e and monitor_gain_8000e (buffer on, 5 pF on MON). Gain 0.59 to 0.62 at 1000 e and 0.66 to 0.67 at 8000 e over the corners.
 
 Changes from the plan
 ---------------------
