@@ -71,8 +71,8 @@ amplifier drives the leakage loop while RST_N is low. EN and BUF_EN change only 
 low, and the test buffer takes about 320 ns to turn on.
 
 Two weaknesses of the first cut are known. The firing threshold sits 210 to 300 e above the
-threshold that operating points give, so a trim from operating points centres the channel
-below 1000 e of firing charge. At ss_cold the comparator falls about 11 ns after the CSA
+threshold that operating points give, so a trim from operating points leaves the channel
+firing near 1230 e rather than 1000 e. At ss_cold the comparator falls about 11 ns after the CSA
 output, and after 1500 e it is still high when the next crossing's charge arrives.
 
 ## Running it
