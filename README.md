@@ -91,6 +91,9 @@ run` on every configuration in `signoff/`, and the pending list):
 
     make test
 
+The sequence deck takes about 20 s of one core at a corner, and a whole `signoff run` about
+10 minutes on 8 cores.
+
 `make thresholds` tunes VTH at each corner so that the nominal channel fires at 1000 e at
 mid-code and writes `benches/thresholds.spice`. `make review` runs the cases that CI leaves
 out: the trim DAC's end codes and the mode change at every corner, and the crossings of the
