@@ -37,7 +37,7 @@ XMST TS VB_SLOW VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=4 ad=0.29 as=0.29 pd=2
 
 * SETTLING AMPLIFIER
 * Runs only while RST_N is low, at 30 times the current of the slow amplifier, which keeps
-* its own bias throughout, so its large mirror has nothing to relax at the release.
+* its own bias throughout, so its mirror has nothing to relax at the release.
 XMRT RB VB_SLOW VDD VDD sky130_fd_pr__pfet_01v8_lvt w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58   $ about 30 units, short to keep VB_SLOW light
 XMRS TR RST_N RB VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMRA DR VREF TR VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58   $ 4 um2, its offset is left for the slow loop to remove
