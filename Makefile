@@ -1,6 +1,8 @@
 SIGNOFF ?= signoff
 CONFIG := signoff/taypix.toml
 CORNERS := tt ss_cold ff_hot
+CROSSINGS := ss_hot ff_low_hot ff_low_cold ss_passives_low ff_passives_high
+CROSSING_BENCHES := sequence noise stability leakage preamp_block comparator_block test_buffer_block hit_logic_block
 export TMPDIR ?= /tmp
 
 .PHONY: all sequence test unit signoff pending hit_logic check-generated thresholds review trim-ends mode-change crossings clean
@@ -45,9 +47,9 @@ trim-ends:
 mode-change:
 	for corner in $(CORNERS); do $(SIGNOFF) sim $(CONFIG) mode_change --corner $$corner || exit 1; done
 
+# Each crossing has its own corner in review/crossings.toml and its own tuned VTH.
 crossings:
-	$(SIGNOFF) sim $(CONFIG) sequence threshold stability --corner ss_cold --at temp=70
-	$(SIGNOFF) sim $(CONFIG) sequence threshold stability --corner ff_hot --at vdd=1.71,temp=-20
+	for corner in ss_cold $(CROSSINGS); do $(SIGNOFF) sim review/crossings.toml $(CROSSING_BENCHES) --corner $$corner --out build/crossings/$$corner || exit 1; done
 
 clean:
 	rm -rf build

@@ -49,8 +49,22 @@ repeat 4
   set firev = "$&fire"
   set vthv = "$&next"
 end
+
+* OPERATING-POINT TARGET
+* The trim aims at the operating-point threshold of the nominal channel at the tuned VTH,
+* because that is where the channel fires at 1000 e.
+alterparam vth = $vthv
+alterparam tramp0 = 2u
+alterparam tramp1 = 34u
+alterparam vramp0 = -0.04
+alterparam vramp1 = 0.088
+reset
+tran 20n 34u
+meas tran vnominal find v(vth) at=1.9u
+meas tran vtrip find v(vth) when v(xch.comp)=0.8 rise=1 from=2.01u
+let op_target_e = (vtrip - vnominal)/$gainv
 let vth_tuned = $vthv
 let fire_e = $firev
-print vth_tuned fire_e
+print vth_tuned fire_e op_target_e
 .endc
 .end
