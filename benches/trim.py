@@ -6,44 +6,91 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
-from taypix.codes import lsb, nearest_code  # noqa: E402
+from taypix.codes import estimated_code, interpolated, nearest_code  # noqa: E402
 
-TARGET_E = 1000
-CODES = range(16)
+FIRING_E = 1000
+CODES = 16
+MID_CODE = 8
+COARSE_CODES = (0, MID_CODE, CODES - 1)
+FINE_WINDOW_V = 0.006
+FIRING_SPAN_E = 160
+FIRING_STEPS = 6
+WIDE_BRACKET_E = (500, 1500)
+WIDE_STEPS = 8
 
-CONTROL = """
+STIMULUS = """
+.param qinj=1000 tinj=20n
+VCLK clk 0 0
+VRST rst_n 0 {vdd}
+VEN en 0 {vdd}
+VINJ inj 0 {vdd}
+VCALH vcal_hi_src 0 pwl(0 0.3 {tinj-0.1n} 0.3 {tinj+0.1n} {0.3+qinj*qe/cinj})
+RCALH vcal_hi_src vcal_hi 50
+VCALL vcal_lo 0 0.2
+"""
+
+# CONTROL BLOCKS
+# Each run starts from the operating point and prints the baseline, so the three runs of a
+# sample can be shown to carry the same mismatch draw.
+START = """
 .control
+set num_threads=1
+op
+let baseline = v(xch.out)
+print baseline
+"""
+
+GAIN = """
 tran 0.05n 60n
 meas tran base find v(xch.out) at=19n
 meas tran peak min v(xch.out) from=20n to=60n
 let gain = (base - peak)/1000
 print gain
-alterparam tramp0 = 2u
-alterparam tramp1 = 34u
-alterparam vramp0 = -0.04
-alterparam vramp1 = 0.088
-foreach code {codes}
-  alterparam code = $code
+"""
+
+# VTH climbs from tramp0 to tramp1 with the CSA at rest; how far it climbed from its own
+# level when COMP flips is the threshold in volts.
+RAMP = """
+alterparam code = {code}
+alterparam tramp0 = 1u
+alterparam tramp1 = {end}
+alterparam vramp0 = {start_v}
+alterparam vramp1 = {end_v}
+reset
+tran {step} {end}
+meas tran vnominal_{code} find v(vth) at=0.9u
+meas tran vtrip_{code} find v(vth) when v(xch.comp)=0.8 rise=1 from=1.01u
+"""
+
+FIRING = """
+alterparam code = {code}
+alterparam tinj = 5n
+set lo = {low}
+set hi = {high}
+repeat {steps}
+  let mid = ($lo + $hi)/2
+  set midv = "$&mid"
+  alterparam qinj = $midv
   reset
-  tran 20n 34u
-  meas tran vnominal find v(vth) at=1.9u
-  meas tran vtrip find v(vth) when v(xch.comp)=0.8 rise=1 from=2.01u
+  tran 0.05n 35n
+  meas tran cmax max v(xch.comp) from=5n to=35n
+  if cmax gt 0.8
+    set hi = "$midv"
+  else
+    set lo = "$midv"
+  end
 end
+let fire_low = $lo
+let fire_high = $hi
+print fire_low fire_high
+"""
+
+END = """
 .endc
 """
 
-STIMULUS = """
-VCLK clk 0 0
-VRST rst_n 0 {vdd}
-VEN en 0 {vdd}
-VINJ inj 0 {vdd}
-VCALH vcal_hi_src 0 pwl(0 0.3 19.9n 0.3 20.1n {0.3+1000*qe/cinj})
-RCALH vcal_hi_src vcal_hi 50
-VCALL vcal_lo 0 0.2
-"""
 
-
-def deck(environment):
+def deck(environment, control):
     """The sample's deck: the given cells inside the channel, on the benches' own setup."""
     setup = (ROOT / "benches/setup.spice").read_text()
     rig = (ROOT / "benches/rig.spice").read_text()
@@ -52,7 +99,7 @@ def deck(environment):
     rig = rig.replace(".include setup.spice", "")
     corner = f".param vdd={environment['SIGNOFF_VDD']} pvt={environment.get('SIGNOFF_PVT', '0')}"
     return "\n".join([f"* trim sample {environment.get('SIGNOFF_SEED', '')}", f'.include "{environment["SIGNOFF_HEADER"]}"',
-                      body, rig, STIMULUS, CONTROL.format(codes=" ".join(map(str, CODES))), corner, ".end", ""])
+                      body, rig, STIMULUS, control, corner, ".end", ""])
 
 
 def values(log, name):
@@ -66,37 +113,118 @@ def values(log, name):
     return numbers
 
 
-def thresholds(log):
-    """Thresholds in electrons, code 0 first: how far VTH climbs from its own level before COMP flips, over the charge gain."""
-    gain = values(log, "gain")
-    trips = values(log, "vtrip")
-    nominal = values(log, "vnominal")
-    if len(gain) != 1 or len(trips) != len(CODES) or len(nominal) != len(CODES):
-        raise RuntimeError(f"expected one gain and {len(CODES)} trip points, found {len(gain)} and {len(trips)}")
-    if gain[0] <= 0:
-        raise RuntimeError(f"the charge gain is not positive: {gain[0]}")
-    return [(trip - level) / gain[0] for trip, level in zip(trips, nominal)], gain[0]
+def single(log, name):
+    found = values(log, name)
+    if len(found) != 1:
+        raise RuntimeError(f"expected one {name}, found {len(found)}")
+    return found[0]
+
+
+def target(pvt, text=None):
+    """The operating-point target in electrons of corner index pvt, from the tuned table."""
+    text = (ROOT / "benches/thresholds.spice").read_text() if text is None else text
+    found = re.findall(rf"\btarget_{int(pvt)}=([-+\d.eE]+)", text)
+    if len(found) != 1:
+        raise RuntimeError(f"the threshold table has no single target_{pvt}")
+    return float(found[0])
+
+
+def ramp(code, start_v, end_v, rate):
+    """A ramp control block from start_v to end_v above VTH at rate V/s, starting at 1 us."""
+    end = 1e-6 + (end_v - start_v) / rate
+    return RAMP.format(code=code, start_v=f"{start_v:.6f}", end_v=f"{end_v:.6f}", end=f"{end:.4e}", step="20n" if rate < 1e4 else "5n")
+
+
+def ramp_thresholds(log, codes, gain):
+    """{code: threshold in electrons} from the ramps of the given codes."""
+    table = {}
+    for code in codes:
+        table[code] = (single(log, f"vtrip_{code}") - single(log, f"vnominal_{code}")) / gain
+    return table
+
+
+class Sample:
+    def __init__(self, environment):
+        self.environment = environment
+        self.folder = Path(environment["SIGNOFF_DIR"])
+        self.baseline = None
+        self.runs = 0
+
+    def run(self, control):
+        """Runs one deck and returns its log; every run must start from the same baseline."""
+        self.runs += 1
+        path = self.folder / f"trim{self.runs}.sp"
+        path.write_text(deck(self.environment, START + control + END))
+        done = subprocess.run(["ngspice", "-b", str(path)], capture_output=True, text=True, cwd=self.folder)
+        log = done.stdout + done.stderr
+        (self.folder / f"trim{self.runs}.log").write_text(log)
+        if done.returncode != 0 or re.search(r"(?mi)^\s*error", done.stdout):
+            raise RuntimeError(f"ngspice failed; see {self.folder / f'trim{self.runs}.log'}")
+        baseline = single(log, "baseline")
+        if self.baseline is None:
+            self.baseline = baseline
+        elif abs(baseline - self.baseline) > 1e-6:
+            raise RuntimeError(f"run {self.runs} starts from another baseline ({baseline} against {self.baseline}), so its mismatch differs")
+        return log
 
 
 def main():
-    environment = os.environ
-    folder = Path(environment["SIGNOFF_DIR"])
-    path = folder / "trim.sp"
-    path.write_text(deck(environment))
-    done = subprocess.run(["ngspice", "-b", str(path)], capture_output=True, text=True, cwd=folder)
-    (folder / "trim.log").write_text(done.stdout + done.stderr)
-    if done.returncode != 0 or re.search(r"(?mi)^\s*error", done.stdout):
-        sys.exit(f"ngspice failed; see {folder / 'trim.log'}")
-    table, gain = thresholds(done.stdout)
-    code = nearest_code(table, TARGET_E)
+    sample = Sample(os.environ)
+    aim = target(os.environ.get("SIGNOFF_PVT", "0"))
+
+    # COARSE THRESHOLDS
+    # 40 mV/us over the whole range at three codes, to place the fine ramps.
+    log = sample.run(GAIN + "".join(ramp(code, -0.04, 0.088, 4e4) for code in COARSE_CODES))
+    gain = single(log, "gain")
+    if gain <= 0:
+        raise RuntimeError(f"the charge gain is not positive: {gain}")
+    coarse = ramp_thresholds(log, COARSE_CODES, gain)
+
+    # FINE THRESHOLDS
+    # 4 mV/us over 12 mV around each coarse estimate, which lands within 0.1 mV of the DC trip point.
+    # Thresholds rise with the code, so the nearest code is final once both neighbours are measured.
+    guess = estimated_code(coarse, aim, CODES)
+    fine = {}
+    wanted = {code for code in (guess - 1, guess, guess + 1, MID_CODE) if 0 <= code < CODES}
+    while wanted:
+        blocks = [ramp(code, interpolated(coarse, code) * gain - FINE_WINDOW_V, interpolated(coarse, code) * gain + FINE_WINDOW_V, 4e3)
+                  for code in sorted(wanted)]
+        fine.update(ramp_thresholds(sample.run("".join(blocks)), sorted(wanted), gain))
+        code = nearest_code(fine, aim)
+        wanted = {number for number in (code - 1, code + 1) if 0 <= number < CODES and number not in fine}
+
+    # FIRING THRESHOLD AT THE CHOSEN CODE
+    # The nominal channel fires at FIRING_E where its operating-point threshold is the target, so
+    # the bisection starts around the same gap above this sample's threshold, and widens once if
+    # the answer lies at an end.
+    predicted = fine[code] + FIRING_E - aim
+    fired = None
+    for low, high, steps in ((predicted - FIRING_SPAN_E, predicted + FIRING_SPAN_E, FIRING_STEPS), (*WIDE_BRACKET_E, WIDE_STEPS)):
+        log = sample.run(FIRING.format(code=code, low=f"{low:.1f}", high=f"{high:.1f}", steps=steps))
+        found_low, found_high = single(log, "fire_low"), single(log, "fire_high")
+        if abs(found_low - low) > 1e-3 and abs(found_high - high) > 1e-3:
+            fired = (found_low + found_high) / 2
+            break
+    if fired is None:
+        raise RuntimeError(f"the firing threshold at code {code} lies outside {WIDE_BRACKET_E[0]} to {WIDE_BRACKET_E[1]} e")
+
     print(f"gain_uv_per_e = {gain * 1e6:.4f}")
-    for number, threshold in zip(CODES, table):
-        print(f"threshold_code{number}_e = {threshold:.2f}")
-    print(f"lsb_e = {lsb(table):.3f}")
+    for number in COARSE_CODES:
+        print(f"coarse_code{number}_e = {coarse[number]:.2f}")
+    print(f"lsb_e = {(coarse[CODES - 1] - coarse[0]) / (CODES - 1):.3f}")
+    print(f"range_below_mid_e = {coarse[MID_CODE] - coarse[0]:.2f}")
+    print(f"range_above_mid_e = {coarse[CODES - 1] - coarse[MID_CODE]:.2f}")
+    print(f"target_e = {aim:.2f}")
     print(f"code = {code}")
-    print(f"untrimmed_e = {table[8]:.3f}")
-    print(f"trimmed_e = {table[code]:.3f}")
+    print(f"code_at_end = {int(code in (0, CODES - 1))}")
+    print(f"untrimmed_e = {fine[MID_CODE]:.3f}")
+    print(f"trimmed_e = {fine[code]:.3f}")
+    print(f"fired_trimmed_e = {fired:.2f}")
+    print(f"fired_minus_target_e = {fired - FIRING_E:.2f}")
 
 
 if __name__ == "__main__":
-    main()
+    try:
+        main()
+    except (RuntimeError, KeyError) as error:
+        sys.exit(f"trim: {error}")

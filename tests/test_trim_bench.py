@@ -7,42 +7,61 @@ trim_bench = importlib.util.module_from_spec(spec)
 spec.loader.exec_module(trim_bench)
 
 
-def log(gain, trips, nominal=0.57):
-    lines = [f"gain = {gain}"]
-    for trip in trips:
-        lines += [f"vnominal            =  {nominal}", f"vtrip               =  {trip} at= 1.0e-05"]
+def log(trips, nominal=0.57):
+    lines = []
+    for code, trip in trips.items():
+        lines += [f"vnominal_{code}          =  {nominal}", f"vtrip_{code}             =  {trip}"]
     return "\n".join(lines) + "\n"
 
 
-class Thresholds(unittest.TestCase):
+class RampThresholds(unittest.TestCase):
     def test_known_thresholds(self):
-        trips = [0.57 + 30e-6 * (600 + 50 * code) for code in range(16)]
-        table, gain = trim_bench.thresholds(log(30e-6, trips))
-        self.assertAlmostEqual(gain, 30e-6)
-        for code, value in enumerate(table):
-            self.assertAlmostEqual(value, 600 + 50 * code, places=6)
+        trips = {code: 0.57 + 30e-6 * (600 + 50 * code) for code in (0, 8, 15)}
+        table = trim_bench.ramp_thresholds(log(trips), (0, 8, 15), 30e-6)
+        self.assertAlmostEqual(table[0], 600, places=6)
+        self.assertAlmostEqual(table[8], 1000, places=6)
+        self.assertAlmostEqual(table[15], 1350, places=6)
 
     def test_gain_off_by_two_halves_thresholds(self):
-        trips = [0.57 + 30e-6 * 1000] * 16
-        table, _ = trim_bench.thresholds(log(60e-6, trips))
+        table = trim_bench.ramp_thresholds(log({8: 0.57 + 30e-6 * 1000}), (8,), 60e-6)
         self.assertAlmostEqual(table[8], 500, places=6)
 
     def test_trip_below_level_is_negative(self):
-        table, _ = trim_bench.thresholds(log(30e-6, [0.567] * 16))
+        table = trim_bench.ramp_thresholds(log({0: 0.567}), (0,), 30e-6)
         self.assertAlmostEqual(table[0], -100, places=6)
 
     def test_missing_code_fails(self):
         with self.assertRaises(RuntimeError):
-            trim_bench.thresholds(log(30e-6, [0.6] * 15))
+            trim_bench.ramp_thresholds(log({0: 0.6}), (0, 8), 30e-6)
 
     def test_failed_measure_fails(self):
-        text = log(30e-6, [0.6] * 16).replace("vtrip               =  0.6 at= 1.0e-05", "vtrip = failed", 1)
+        text = log({8: 0.6}).replace("vtrip_8             =  0.6", "vtrip_8 = failed")
         with self.assertRaises(RuntimeError):
-            trim_bench.thresholds(text)
+            trim_bench.ramp_thresholds(text, (8,), 30e-6)
 
-    def test_non_positive_gain_fails(self):
+    def test_repeated_measure_fails(self):
         with self.assertRaises(RuntimeError):
-            trim_bench.thresholds(log(-30e-6, [0.6] * 16))
+            trim_bench.ramp_thresholds(log({8: 0.6}) * 2, (8,), 30e-6)
+
+
+class Target(unittest.TestCase):
+    TABLE = ".param vth_0=0.578 vth_1=0.585\n.param target_0=770.5 target_1=695.0\n"
+
+    def test_each_corner_its_own(self):
+        self.assertEqual(trim_bench.target(0, self.TABLE), 770.5)
+        self.assertEqual(trim_bench.target("1", self.TABLE), 695.0)
+
+    def test_missing_corner_fails(self):
+        with self.assertRaises(RuntimeError):
+            trim_bench.target(2, self.TABLE)
+
+
+class Ramp(unittest.TestCase):
+    def test_span_and_rate(self):
+        block = trim_bench.ramp(8, 0.010, 0.022, 4e3)
+        self.assertIn("alterparam vramp0 = 0.010000", block)
+        self.assertIn("alterparam vramp1 = 0.022000", block)
+        self.assertIn("tran 20n 4.0000e-06", block)
 
 
 if __name__ == "__main__":
