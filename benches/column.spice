@@ -1,4 +1,4 @@
-.param iref_load=7u iref_boost=1u iref_sf=1u iref_kn=60n iref_kp=60n iref_stand=30n iref_slow=15n
+.param iref_load=7u iref_boost=1u iref_sf=1.2u iref_kn=60n iref_kp=60n iref_stand=30n iref_slow=15n
 .param iref_pre=4u iref_dac=65n iref_comp=1u iref_buf=4u
 .param cdec=1p
 
@@ -41,7 +41,7 @@ X7 G G S S sky130_fd_pr__pfet_01v8_lvt w={w} l={l} ad={0.29*w} as={0.29*w} pd={2
 .subckt column VB_LOAD VB_BOOST VB_SF VB_KN VB_KP VB_STAND VB_SLOW VB_PRE VB_DAC VB_COMP VB_BUF VDDC VSS
 
 * CSA
-XDLOAD VB_LOAD VDDC pdiode8_lvt w=2 l=4
+XDLOAD VB_LOAD VDDC pdiode8_lvt w=3.2 l=2
 BLOAD VB_LOAD VSS I={8*iref_load}*({vstart}+(1-{vstart})*min(time/{tramp},1))
 XDBOOST VB_BOOST VDDC pdiode8_lvt w=1 l=2
 BBOOST VB_BOOST VSS I={8*iref_boost}*({vstart}+(1-{vstart})*min(time/{tramp},1))

@@ -5,7 +5,7 @@
 * INPUT BRANCH
 XM1 X IN VSS VSS sky130_fd_pr__nfet_01v8 w=12 l=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58   $ 7 uA near weak inversion, 167 uS for 6.7 fF of gate
 XM2 Y CG X VSS sky130_fd_pr__nfet_01v8_lvt w=3 l=0.35 ad=0.87 as=0.87 pd=6.58 ps=6.58   $ cascode
-XM4 Y VB_LOAD VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58   $ long load, low gm for its noise
+XM4 Y VB_LOAD VDD VDD sky130_fd_pr__pfet_01v8_lvt w=3.2 l=2 ad=0.93 as=0.93 pd=6.98 ps=6.98   $ W/L 1.6 for 0.1 V above VDSAT at ss/1.71 V/70 C; L of 2 keeps the fast loop's phase
 XCY Y VSS sky130_fd_pr__cap_mim_m3_1 w=2.1 l=2.1   $ 10 fF slows the C_F loop at 10 fF detectors
 
 * BOOSTER
@@ -14,15 +14,15 @@ XM3P CB VB_BOOST VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=2 ad=0.29 as=0.29 pd=
 XMCC VSS CB VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58   $ 17 fF puts the booster pole below the X node
 
 * FOLLOWER
-XM5 VDD Y OUT VSS sky130_fd_pr__nfet_01v8_lvt w=6 l=0.35 ad=1.74 as=1.74 pd=12.58 ps=12.58   $ drives C_F, both pairs and the preamp
-XM6 OUT VB_SF VSS VSS sky130_fd_pr__nfet_01v8 w=3 l=2 ad=0.87 as=0.87 pd=6.58 ps=6.58   $ 3 units of VB_SF, 3 uA
+XM5 VDD Y OUT VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58   $ minimum L for a low VGS and a fast OUT pole
+XM6 OUT VB_SF VSS VSS sky130_fd_pr__nfet_01v8 w=3 l=2 ad=0.87 as=0.87 pd=6.58 ps=6.58   $ 3 units of VB_SF, 3.6 uA
 XCF IN CFB sky130_fd_pr__cap_mim_m3_1 w=1.5 l=1.5   $ C_F 5.4 fF, 4.3 fF at the low MIM corner; top plate on IN
 
 * FAST LOOP
 * Complementary pairs: at rest MNA sinks what MPA sources, and a falling OUT sends all of the
 * N tail into IN. No mirror sits in the signal path.
-XMNA IN VREF TN VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ small, keeps the tail pole above the loop
-XMNB VDD KG TN VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMNA IN VREF TN VSS sky130_fd_pr__nfet_01v8_lvt w=1.4 l=0.5 ad=0.41 as=0.41 pd=3.38 ps=3.38   $ TN 70 mV above VDSAT at ss_cold; wider drops the tail pole into the loop
+XMNB VDD KG TN VSS sky130_fd_pr__nfet_01v8_lvt w=1.4 l=0.5 ad=0.41 as=0.41 pd=3.38 ps=3.38
 XMNT TN VB_KN VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ 60 nA discharge current
 XMPA IN VREF TP VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMPB VSS KG TP VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
