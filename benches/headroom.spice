@@ -56,5 +56,13 @@ let load_gds_us = 1e6*@m.xch.xcsa.xm4.msky130_fd_pr__pfet_01v8_lvt[gds]
 print input_mv cascode_mv load_mv booster_mv booster_load_mv follower_mv follower_tail_mv
 print fast_n_tail_mv fast_p_tail_mv preamp_tail_mv comparator_tail_mv headroom_mv
 print out_v y_v x_v in_v load_vdsat_mv load_gds_us
+
+* SINK WITHOUT LEAKAGE
+* The standing source must cover the fast pairs' offset current, so the sink never starves.
+alterparam ileak = 0
+reset
+op
+let sink_na = 1e9*@m.xch.xcsa.xmk.msky130_fd_pr__nfet_01v8[id]
+print sink_na
 .endc
 .end

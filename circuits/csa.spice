@@ -54,5 +54,5 @@ XMRX SG RST_N SG VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.
 XMEN SO EN SG VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42   $ opens while EN is low, C_I holds
 XCI SG VSS sky130_fd_pr__cap_mim_m3_1 w=11 l=11   $ C_I 250 fF
 XMK IN SG VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ leakage sink
-XMST2 IN VB_STAND VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=16 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ 30 nA standing, above 3 sigma of the pairs' offset current
+XMST2 IN VB_STAND VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=16 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ 20 nA standing, 3 sigma of the pairs' offset current (6.4 nA in 10 samples at tt)
 .ends csa
