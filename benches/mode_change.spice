@@ -3,14 +3,16 @@
 
 * TIMING
 * EN rises at ten while RST_N is low, RST_N is released at trst, and the counted
-* crossings start at the first clock edge 1 us later.
-.param ten=1u trst=4u tclk=25n tedge0=10n
-.param kfirst={ceil((trst+1u-tedge0)/tclk)}
+* crossings start at the first clock edge trel later. CLK stays low until four
+* crossings before it.
+.param ten=1u trst=4u trel=3.5u tclk=25n tedge0=10n
+.param kfirst={ceil((trst+trel-tedge0)/tclk)}
 .param tfirst={tedge0+kfirst*tclk}
+.param tclock={tfirst-4*tclk}
 .param vcal0=0.3
 
 * STIMULUS
-VCLK clk_src 0 pulse(0 {vdd} {tedge0+tclk*floor((trst-200n)/tclk)-0.1n} 0.2n 0.2n {tclk/2-0.2n} {tclk})
+VCLK clk_src 0 pulse(0 {vdd} {tclock-0.1n} 0.2n 0.2n {tclk/2-0.2n} {tclk})
 RCLK clk_src clk 1k
 VRST rst_n_src 0 pwl(0 0 {trst} 0 {trst+0.2n} {vdd})
 RRST rst_n_src rst_n 1k

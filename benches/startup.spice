@@ -67,9 +67,9 @@ set atlatev = "$&atlate"
 alterparam vstart = 0
 alterparam rsthigh = 0
 reset
-* The step limit of 0.5 ns lets the wait run in large steps. A limit of 2 ns loses the
-* 1500 e hit in the clocked crossings.
-tran 0.1n $tstopv 0 0.5n
+* Keep the 0.1 ns step limit. At 0.5 ns the mode-change bench loses its 1500 e hit at
+* ff_hot, and at 2 ns this bench loses it at tt.
+tran 0.1n $tstopv
 meas tran h1 find v(hit) at=$at1v
 meas tran h2 find v(hit) at=$at2v
 meas tran h3 find v(hit) at=$at3v
