@@ -62,8 +62,8 @@ N_ROW = [
     (["D"], "MNA"),
     (["MNB", "MNA", "MNA", "MNB"], "VDD"),
     (["D"], "MNA"),
-    (["MNT"], "TN"),
     (["MK"], "IN"),
+    (["MNT"], "TN"),
     (["MEN"], "SO"),
     (["MRX"], "SG"),
     (["MRW"], "SG"),
@@ -77,13 +77,13 @@ N_ROW = [
     (["D"], "MRD"),
 ]
 P_ROW = [
-    (["MST2"], "IN"),
+    (["M4"], "Y"),
+    (["M3P"], "CB"),
+    (["MST2"], "VDD"),
     (["D"], "MPA"),
     (["MPB", "MPA", "MPA", "MPB"], "VSS"),
     (["D"], "MPA"),
     (["MPT"], "TP"),
-    (["M4"], "Y"),
-    (["M3P"], "CB"),
     (["D"], "MSA"),
     (["MSA", "MSB", "MSB", "MSA"], "DS"),
     (["D"], "MSA"),
@@ -96,12 +96,17 @@ P_ROW = [
     (["MIP"], "RST"),
 ]
 
-# Shared nets whose two tracks meet left of the rows, beside the capacitors.
-LEFT_JOGS = ("IN", "Y")
+# TRACKS
+# Bottom first. IN sits between the two halves with a supply on its other side, every
+# net that swings with OUT is kept off IN and Y, and VREF lies next to its gates so that
+# the pairs' gate stubs do not run beside IN.
+LOWER = ["VREF", "SG", "SE", "EN", "RST", "RST_N", "DR", "SR", "DS", "SO", "TN", "X", "CG", "CB",
+         "OUT", "KG", "Y", "VB_SF", "VB_KN", "VDD", "IN"]
+UPPER = ["IN", "VSS", "VB_KP", "VB_LOAD", "VB_BOOST", "TP", "Y", "KG", "SL", "CB", "DS", "SO", "TS",
+         "VB_SLOW", "DR", "SR", "TR", "RB", "RST_N", "RST", "VB_STAND", "VREF"]
 
-# Lower tracks, bottom first after these, so that each capacitor leaves at its own height.
-LOWER_FIRST = ("SG",)
-LOWER_LAST = ("Y", "X", "CG", "CB", "OUT", "TN", "RST", "DS", "SO", "DR", "SR", "RST_N", "VREF", "KG", "IN")
+# Shared nets whose two tracks meet left of the rows, beside the capacitors.
+LEFT_JOGS = ("IN", "KG", "Y", "CB")
 
 PORTS = ("IN OUT CFB KG SL CB CG VREF RST_N EN VB_LOAD VB_BOOST VB_SF VB_KN VB_KP "
          "VB_STAND VB_SLOW VDD VSS").split()
@@ -121,7 +126,7 @@ SD_INNER = 2 * GATE_GAP + CUT
 SD_OUTER = GATE_GAP + CUT + DIFF_END
 STUB = 0.26
 TRACK = 0.28
-PITCH = 0.50
+PITCH = 0.60
 RAIL_GAP = 0.50         # widest diffusion to tap
 TAP_H = 0.41
 ISLAND_GAP = 0.60
@@ -355,8 +360,8 @@ def build():
     cf_x = cy_x + cy_w + 0.28 + 1.5
     zone = cf_x + cf_w + 0.28 + 1.5
     island_x = zone + 0.3
-    jog_left = {net: zone + 1.2 + 0.7 * k for k, net in enumerate(LEFT_JOGS)}
-    rows_x = zone + 0.7 * len(LEFT_JOGS) + 1.9
+    jog_left = {net: zone + 1.2 + 1.0 * k for k, net in enumerate(LEFT_JOGS)}
+    rows_x = zone + 1.0 * len(LEFT_JOGS) + 1.6
 
     # DEVICES
     # The p row is placed after the tracks are counted, so draw it on a trial base first.
@@ -369,10 +374,9 @@ def build():
     lower_nets = {net for _, _, net in n_row.pins}
     upper_nets = {net for _, _, net in p_trial.pins}
     shared = (lower_nets & upper_nets) - {"VDD", "VSS"}
-    lower = [n for n in LOWER_FIRST if n in lower_nets]
-    lower += sorted(lower_nets - set(LOWER_FIRST) - set(LOWER_LAST))
-    lower += [n for n in LOWER_LAST if n in lower_nets and n not in lower]
-    upper = [n for n in lower if n in shared] + sorted(upper_nets - shared)
+    assert set(LOWER) == lower_nets, lower_nets ^ set(LOWER)
+    assert set(UPPER) == upper_nets, upper_nets ^ set(UPPER)
+    lower, upper = LOWER, UPPER
     track_y = {("n", net): n_base + 0.9 + PITCH * k for k, net in enumerate(lower)}
     first_upper = n_base + 0.9 + PITCH * (len(lower) + 1)
     track_y.update({("p", net): first_upper + PITCH * k for k, net in enumerate(upper)})
