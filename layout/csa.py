@@ -9,14 +9,14 @@ import gdstk
 DEVICES = {
     "M1": ("nfet", "X", "IN", "VSS", 12, 0.15),
     "M2": ("nfet_lvt", "Y", "CG", "X", 3, 0.35),
-    "M4": ("pfet_lvt", "Y", "VB_LOAD", "VDD", 2, 4),
+    "M4": ("pfet_lvt", "Y", "VB_LOAD", "VDD", 3.2, 2),
     "M3": ("nfet_lvt", "CB", "X", "VSS", 2, 0.5),
     "M3P": ("pfet_lvt", "CB", "VB_BOOST", "VDD", 1, 2),
     "MCC": ("nfet", "VSS", "CB", "VSS", 2, 1),
-    "M5": ("nfet_lvt", "VDD", "Y", "OUT", 6, 0.35),
+    "M5": ("nfet_lvt", "VDD", "Y", "OUT", 4, 0.15),
     "M6": ("nfet", "OUT", "VB_SF", "VSS", 3, 2),
-    "MNA": ("nfet_lvt", "IN", "VREF", "TN", 1, 0.5),
-    "MNB": ("nfet_lvt", "VDD", "KG", "TN", 1, 0.5),
+    "MNA": ("nfet_lvt", "IN", "VREF", "TN", 1.4, 0.5),
+    "MNB": ("nfet_lvt", "VDD", "KG", "TN", 1.4, 0.5),
     "MNT": ("nfet", "TN", "VB_KN", "VSS", 1, 4),
     "MPA": ("pfet_lvt", "IN", "VREF", "TP", 1, 0.5),
     "MPB": ("pfet_lvt", "VSS", "KG", "TP", 1, 0.5),
@@ -77,7 +77,7 @@ N_ROW = [
     (["D"], "MRD"),
 ]
 P_ROW = [
-    (["M4"], "Y"),
+    (["M4", "M4"], "VDD"),
     (["M3P"], "CB"),
     (["MST2"], "VDD"),
     (["D"], "MPA"),
