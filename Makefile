@@ -5,7 +5,7 @@ CROSSINGS := ss_hot ff_low_hot ff_low_cold ss_passives_low ff_passives_high
 CROSSING_BENCHES := sequence noise stability leakage preamp_block comparator_block test_buffer_block hit_logic_block
 export TMPDIR ?= /tmp
 
-.PHONY: all sequence test unit signoff pending hit_logic check-generated thresholds review trim-ends mode-change crossings clean
+.PHONY: all sequence test unit signoff pending hit_logic check-generated thresholds review trim-ends mode-change crossings gds clean
 
 all: check-generated
 
@@ -37,6 +37,9 @@ check-generated:
 
 thresholds:
 	python3 scripts/tune_thresholds.py $(CORNERS)
+
+gds:
+	python3 layout/csa.py build/gds/csa.gds
 
 # RUNS OUTSIDE CI
 review: trim-ends mode-change crossings
