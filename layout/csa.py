@@ -53,16 +53,16 @@ CAPS = {
 # Each island is one diffusion: (fingers left to right, net of its leftmost source/drain).
 # "D" is a dummy with every terminal on the rail, sized as its neighbours.
 N_ROW = [
-    (["M1", "M1", "M1", "M1"], "VSS"),
-    (["M2"], "X"),
-    (["M3"], "VSS"),
-    (["MCC"], "VSS"),
     (["M5", "M5"], "VDD"),
-    (["M6"], "OUT"),
+    (["M2"], "Y"),
+    (["M1", "M1", "M1", "M1"], "VSS"),
     (["D"], "MNA"),
     (["MNB", "MNA", "MNA", "MNB"], "VDD"),
     (["D"], "MNA"),
     (["MK"], "IN"),
+    (["M3"], "VSS"),
+    (["MCC"], "VSS"),
+    (["M6"], "OUT"),
     (["MNT"], "TN"),
     (["MEN"], "SO"),
     (["MRX"], "SG"),
@@ -79,10 +79,10 @@ N_ROW = [
 P_ROW = [
     (["M4", "M4"], "VDD"),
     (["M3P"], "CB"),
-    (["MST2"], "VDD"),
     (["D"], "MPA"),
     (["MPB", "MPA", "MPA", "MPB"], "VSS"),
     (["D"], "MPA"),
+    (["MST2"], "IN"),
     (["MPT"], "TP"),
     (["D"], "MSA"),
     (["MSA", "MSB", "MSB", "MSA"], "DS"),
@@ -97,16 +97,16 @@ P_ROW = [
 ]
 
 # TRACKS
-# Bottom first. IN sits between the two halves with a supply on its other side, every
-# net that swings with OUT is kept off IN and Y, and VREF lies next to its gates so that
-# the pairs' gate stubs do not run beside IN.
-LOWER = ["VREF", "SG", "SE", "EN", "RST", "RST_N", "DR", "SR", "DS", "SO", "TN", "X", "CG", "CB",
-         "OUT", "KG", "Y", "VB_SF", "VB_KN", "VDD", "IN"]
-UPPER = ["IN", "VSS", "VB_KP", "VB_LOAD", "VB_BOOST", "TP", "Y", "KG", "SL", "CB", "DS", "SO", "TS",
-         "VB_SLOW", "DR", "SR", "TR", "RB", "RST_N", "RST", "VB_STAND", "VREF"]
+# Lower half from the n row up, upper half from the channel up to the p row. IN lies next
+# to its own row in each half so that its stubs stay short, and every net that swings with
+# OUT is kept off IN and Y. An empty entry leaves a track free to space two nets apart.
+LOWER = ["IN", None, "VREF", "KG", None, "Y", None, "OUT", "X", "SG", "CG", "CB", "VB_SF", "VB_KN", "TN", "SE", "EN",
+         "RST", "RST_N", "DR", "SR", "DS", "SO", "VDD"]
+UPPER = ["VSS", "VB_KP", "VB_LOAD", "VB_BOOST", "TP", "CB", "DS", "SO", "TS", "VB_SLOW", "DR", "SR",
+         "TR", "RB", "RST_N", "RST", "VB_STAND", "SL", None, "Y", None, "KG", "VREF", None, "IN"]
 
 # Shared nets whose two tracks meet left of the rows, beside the capacitors.
-LEFT_JOGS = ("IN", "KG", "Y", "CB")
+LEFT_JOGS = ("IN", "VREF", "KG", "Y", "CB")
 
 PORTS = ("IN OUT CFB KG SL CB CG VREF RST_N EN VB_LOAD VB_BOOST VB_SF VB_KN VB_KP "
          "VB_STAND VB_SLOW VDD VSS").split()
@@ -360,8 +360,8 @@ def build():
     cf_x = cy_x + cy_w + 0.28 + 1.5
     zone = cf_x + cf_w + 0.28 + 1.5
     island_x = zone + 0.3
-    jog_left = {net: zone + 1.2 + 1.0 * k for k, net in enumerate(LEFT_JOGS)}
-    rows_x = zone + 1.0 * len(LEFT_JOGS) + 1.6
+    jog_left = {net: zone + 1.2 + 2.0 * k for k, net in enumerate(LEFT_JOGS)}
+    rows_x = zone + 2.0 * len(LEFT_JOGS) + 0.6
 
     # DEVICES
     # The p row is placed after the tracks are counted, so draw it on a trial base first.
@@ -374,9 +374,9 @@ def build():
     lower_nets = {net for _, _, net in n_row.pins}
     upper_nets = {net for _, _, net in p_trial.pins}
     shared = (lower_nets & upper_nets) - {"VDD", "VSS"}
-    assert set(LOWER) == lower_nets, lower_nets ^ set(LOWER)
-    assert set(UPPER) == upper_nets, upper_nets ^ set(UPPER)
     lower, upper = LOWER, UPPER
+    assert set(lower) - {None} == lower_nets, lower_nets ^ set(lower)
+    assert set(upper) - {None} == upper_nets, upper_nets ^ set(upper)
     track_y = {("n", net): n_base + 0.9 + PITCH * k for k, net in enumerate(lower)}
     first_upper = n_base + 0.9 + PITCH * (len(lower) + 1)
     track_y.update({("p", net): first_upper + PITCH * k for k, net in enumerate(upper)})
