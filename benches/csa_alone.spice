@@ -41,6 +41,7 @@ REN en_src en 1k
 VBUFEN buf_en 0 0
 
 * CHARGE
+* It arrives long after the release, once the slow loop has settled on the drawn CSA.
 XCINJ in plate sky130_fd_pr__cap_mim_m3_1 w={wcinj} l={wcinj}
 VSTEP step 0 pwl(0 0.3 {tq} 0.3 {tq+0.2n} {0.3+dv})
 RSTEP step plate 50
@@ -50,6 +51,8 @@ RSTEP step plate 50
 .tran 0.05n {tq+60n}
 
 .meas tran base find v(out) at={tq-1n}
+.meas tran base_1us find v(out) at={100n+1u}
+.meas tran base_2us find v(out) at={100n+2u}
 .meas tran low min v(out) from={tq} to={tq+40n}
 .meas tran charge_c integ @c.xcinj.c1[i] from={tq-2n} to={tq+40n}
 .meas tran gain_uv_per_e param='(base - low)/abs(charge_c/qe)*1e6'

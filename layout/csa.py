@@ -1,4 +1,3 @@
-import math
 import pathlib
 import sys
 
@@ -100,8 +99,8 @@ P_ROW = [
 # Lower half from the n row up, upper half from the channel up to the p row. IN lies next
 # to its own row in each half so that its stubs stay short, and every net that swings with
 # OUT is kept off IN and Y. An empty entry leaves a track free to space two nets apart.
-LOWER = ["IN", None, "VREF", "KG", None, "Y", None, "OUT", "X", "SG", "CG", "CB", "VB_SF", "VB_KN", "TN", "SE", "EN",
-         "RST", "RST_N", "DR", "SR", "DS", "SO", "VDD"]
+LOWER = ["IN", None, "VREF", "KG", None, "Y", None, "OUT", "X", "SG", "CG", "CB", "VB_SF", "VB_KN",
+         "TN", "SE", "EN", "RST", "RST_N", "DR", "SR", "DS", "SO", "VDD"]
 UPPER = ["VSS", "VB_KP", "VB_LOAD", "VB_BOOST", "TP", "CB", "DS", "SO", "TS", "VB_SLOW", "DR", "SR",
          "TR", "RB", "RST_N", "RST", "VB_STAND", "SL", None, "Y", None, "KG", "VREF", None, "IN"]
 
@@ -363,27 +362,23 @@ def build():
     jog_left = {net: zone + 1.2 + 2.0 * k for k, net in enumerate(LEFT_JOGS)}
     rows_x = zone + 2.0 * len(LEFT_JOGS) + 0.6
 
+    # TRACKS
+    track_y = {("n", net): n_base + 0.9 + PITCH * k for k, net in enumerate(LOWER)}
+    first_upper = n_base + 0.9 + PITCH * (len(LOWER) + 1)
+    track_y.update({("p", net): first_upper + PITCH * k for k, net in enumerate(UPPER)})
+    p_base = first_upper + PITCH * (len(UPPER) - 1) + 0.9
+
     # DEVICES
-    # The p row is placed after the tracks are counted, so draw it on a trial base first.
     n_row = Row(d, "n", n_base, +1, n_width)
     n_end = n_row.place(rows_x, N_ROW)
-    trial = Drawing("trial")
-    p_trial = Row(trial, "p", 100.0, -1, p_width)
-    p_trial.place(rows_x, P_ROW)
-
-    lower_nets = {net for _, _, net in n_row.pins}
-    upper_nets = {net for _, _, net in p_trial.pins}
-    shared = (lower_nets & upper_nets) - {"VDD", "VSS"}
-    lower, upper = LOWER, UPPER
-    assert set(lower) - {None} == lower_nets, lower_nets ^ set(lower)
-    assert set(upper) - {None} == upper_nets, upper_nets ^ set(upper)
-    track_y = {("n", net): n_base + 0.9 + PITCH * k for k, net in enumerate(lower)}
-    first_upper = n_base + 0.9 + PITCH * (len(lower) + 1)
-    track_y.update({("p", net): first_upper + PITCH * k for k, net in enumerate(upper)})
-    p_base = first_upper + PITCH * (len(upper) - 1) + 0.9
-
     p_row = Row(d, "p", p_base, -1, p_width)
     p_end = p_row.place(rows_x, P_ROW)
+    lower_nets = {net for _, _, net in n_row.pins}
+    upper_nets = {net for _, _, net in p_row.pins}
+    assert set(LOWER) - {None} == lower_nets, lower_nets ^ set(LOWER)
+    assert set(UPPER) - {None} == upper_nets, upper_nets ^ set(UPPER)
+    shared = (lower_nets & upper_nets) - {"VDD", "VSS"}
+
     end = max(n_end, p_end) + 1.0
     jog_nets = sorted(shared - set(LEFT_JOGS)) + ["VDD", "VSS"]
     jog_right = {net: end + 0.7 * k for k, net in enumerate(jog_nets)}
@@ -418,24 +413,18 @@ def build():
             reach.setdefault((side, net), []).append(x)
     for net in ("SG", "Y", "IN"):
         reach[("n", net)].append(island_x - 0.1)
-    for net in shared | {"VDD", "VSS"}:
+
+    # Each net of both rows joins its two tracks by a vertical jog, and the supplies
+    # reach the far rail the same way.
+    for net in sorted(shared) + ["VDD", "VSS"]:
         x = jog_left.get(net, jog_right.get(net))
-        if net == "VDD":
-            ends = (track_y[("n", "VDD")] - 0.16, p_row.rail_y)
-            reach[("n", net)].append(x)
-        elif net == "VSS":
-            ends = (track_y[("p", "VSS")] + 0.16, n_row.rail_y)
-            reach[("p", net)].append(x)
-        else:
-            ends = (track_y[("n", net)] - 0.16, track_y[("p", net)] + 0.16)
-            reach[("n", net)].append(x)
-            reach[("p", net)].append(x)
-            via1(d, x, track_y[("p", net)])
-        d.rect(MET1, x - STUB / 2, ends[0], x + STUB / 2, ends[1])
-        if net != "VSS":
-            via1(d, x, track_y[("n", net)])
-        else:
-            via1(d, x, track_y[("p", net)])
+        sides = {"VDD": ["n"], "VSS": ["p"]}.get(net, ["n", "p"])
+        for side in sides:
+            via1(d, x, track_y[(side, net)])
+            reach[(side, net)].append(x)
+        ends = [track_y[(side, net)] for side in sides]
+        ends += {"VDD": [p_row.rail_y], "VSS": [n_row.rail_y]}.get(net, [])
+        d.rect(MET1, x - STUB / 2, min(ends) - 0.16, x + STUB / 2, max(ends) + 0.16)
     for (side, net), xs in reach.items():
         y = track_y[(side, net)]
         d.rect(MET2, min(xs) - 0.2, y - TRACK / 2, max(xs) + 0.2, y + TRACK / 2)
