@@ -98,14 +98,16 @@ P_ROW = [
 # TRACKS
 # Lower half from the n row up, upper half from the channel up to the p row. IN lies next
 # to its own row in each half so that its stubs stay short, and every net that swings with
-# OUT is kept off IN and Y. An empty entry leaves a track free to space two nets apart.
+# OUT is kept off IN and Y, and the reset lines lie between supplies. An empty entry leaves a track free to space two nets apart.
 LOWER = ["IN", None, "VREF", "KG", None, "Y", None, "OUT", "X", "SG", "CG", "CB", "VB_SF", "VB_KN",
-         "TN", "SE", "EN", "RST", "RST_N", "DR", "SR", "DS", "SO", "VDD"]
-UPPER = ["VSS", "VB_KP", "VB_LOAD", "VB_BOOST", "TP", "CB", "DS", "SO", "TS", "VB_SLOW", "DR", "SR",
-         "TR", "RB", "RST_N", "RST", "VB_STAND", "SL", None, "Y", None, "KG", "VREF", None, "IN"]
+         "TN", "SE", "EN", "DR", "SR", "DS", "SO", None, "RST", "RST_N", "VDD"]
+UPPER = ["VSS", "RST_N", "RST", None, "VB_KP", "VB_LOAD", "VB_BOOST", "TP", "CB", "DS", "SO", "TS",
+         "VB_SLOW", "DR", "SR", "TR", "RB", "VB_STAND", "SL", None, "Y", None, "KG", "VREF", None, "IN"]
 
-# Shared nets whose two tracks meet left of the rows, beside the capacitors.
+# Shared nets whose two tracks meet left of the rows, beside the capacitors, and those that
+# meet past the rows beside the supplies. RST and RST_N stay off the settling nodes there.
 LEFT_JOGS = ("IN", "VREF", "KG", "Y", "CB")
+END_JOGS = ("RST", "RST_N", "VDD", "VSS")
 
 PORTS = ("IN OUT CFB KG SL CB CG VREF RST_N EN VB_LOAD VB_BOOST VB_SF VB_KN VB_KP "
          "VB_STAND VB_SLOW VDD VSS").split()
@@ -335,6 +337,16 @@ def capacitor(d, x0, y0, w, l, strap_down=None):
     return cx0, cy0, cx1, cy1
 
 
+def free_columns(pins, x0, x1):
+    """Jog positions between x0 and x1 that keep met1 spacing from every stub."""
+    columns, x = [], x0
+    while x <= x1:
+        if all(abs(x - pin_x) >= 0.45 for pin_x, _, _ in pins):
+            columns.append(x)
+        x += 0.05
+    return columns
+
+
 def plate_to_rail(d, x0, x1, rail_y):
     x = x0 + 0.3
     while x < x1 - 0.3:
@@ -379,10 +391,18 @@ def build():
     assert set(UPPER) - {None} == upper_nets, upper_nets ^ set(UPPER)
     shared = (lower_nets & upper_nets) - {"VDD", "VSS"}
 
+    # The other jogs stand where neither row sends a stub into the channel, nearest their
+    # pins. The supplies stand past the rows because their jogs cross a row.
     end = max(n_end, p_end) + 1.0
-    jog_nets = sorted(shared - set(LEFT_JOGS)) + ["VDD", "VSS"]
-    jog_right = {net: end + 0.7 * k for k, net in enumerate(jog_nets)}
-    right_edge = end + 0.7 * len(jog_nets) + 0.5
+    jog_right = {net: end + 0.7 * k for k, net in enumerate(END_JOGS)}
+    slots = free_columns(n_row.pins + p_row.pins, rows_x, end - 0.5)
+    for net in sorted(shared - set(LEFT_JOGS) - set(END_JOGS)):
+        xs = [x for x, _, pin in n_row.pins + p_row.pins if pin == net]
+        centre = sum(xs) / len(xs)
+        best = min(slots, key=lambda x: abs(x - centre))
+        jog_right[net] = best
+        slots = [x for x in slots if abs(x - best) >= 0.7]
+    right_edge = end + 0.7 * len(END_JOGS) + 0.5
 
     n_row.finish(0.0, right_edge)
     p_row.finish(zone - 0.2, right_edge)
