@@ -19,7 +19,7 @@ test: check-generated unit signoff pending
 unit:
 	python3 -m unittest discover -s tests -t .
 
-signoff:
+signoff: gds
 	for config in $(filter-out %.limits.toml,$(wildcard signoff/*.toml)); do $(SIGNOFF) run $$config || exit 1; done
 
 pending:

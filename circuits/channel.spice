@@ -13,7 +13,7 @@ XBUF OUT BUF_EN MON VB_BUF VDD VSS test_buffer
 
 * WIRE LOADS
 CWIN IN VSS 2f        $ bump to input gate
-CWOUT OUT VSS 5f      $ CSA output to preamp, buffer and both loops
+CWOUT OUT VSS 3f      $ CSA output pin to preamp and buffer; the loops' wiring is in the drawn CSA
 CWSIG SIG VSS 2f
 CWTH TH VSS 2f
 CWCMP COMP VSS 3f
