@@ -119,6 +119,20 @@ let fall_10mv_after_ns = fall_10mv_after_s*1e9
 let rise_10mv_after_ns = rise_10mv_after_s*1e9
 print recovery_fall_ns recovery_rise_ns fall_10mv_after_ns rise_10mv_after_ns
 
+* KICKBACK
+* The difference at the comparator's own inputs against the one its sources drive, read where the
+* sources are still: from 5 ns after each 10 and 20 mV step, and on the slow ramp. The 34 kOhm
+* sources with the input capacitance settle in under 1 ns, so what is left is what COMP's edges put back.
+let kick = abs((v(inp) - v(inn)) - (v(sourcep) - v(sourcen)))
+meas tran kick_rise_10mv_v max kick from=205n to=240n
+meas tran kick_fall_10mv_v max kick from=285n to=320n
+meas tran kick_rise_20mv_v max kick from=365n to=400n
+meas tran kick_fall_20mv_v max kick from=445n to=480n
+meas tran kick_ramp_v max kick from=1005n to=3020n
+let kickback_step_mv = 1e3*max(max(kick_rise_10mv_v, kick_fall_10mv_v), max(kick_rise_20mv_v, kick_fall_20mv_v))
+let kickback_ramp_mv = 1e3*kick_ramp_v
+print kickback_step_mv kickback_ramp_mv
+
 * SUPPLY CURRENT
 meas tran supply_low_a avg i(vsupply) from=960n to=1000n
 meas tran supply_high_a avg i(vsupply) from=580n to=600n
