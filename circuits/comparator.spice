@@ -8,12 +8,19 @@ XMT2 top VB_COMP VDD VDD sky130_fd_pr__pfet_01v8 w=2.5 l=1 ad=0.73 as=0.73 pd=5.
 
 * INPUT PAIR
 * The nfet pair fits the 0.73 to 0.82 V input common mode and has the lowest mismatch of the kit.
-XM1 mirror INP tail VSS sky130_fd_pr__nfet_01v8 w=3.6 l=1 ad=1.04 as=1.04 pd=7.78 ps=7.78   $ 3.6 um2 for 2.8 mV sigma, W and L near the kit's best mismatch factor
-XM2 first INN tail VSS sky130_fd_pr__nfet_01v8 w=3.6 l=1 ad=1.04 as=1.04 pd=7.78 ps=7.78   $ weak inversion, 18 fF of input capacitance
+XM1 mirror INP tail VSS sky130_fd_pr__nfet_01v8 w=1.8 l=1 ad=0.52 as=0.52 pd=4.18 ps=4.18   $ 1.8 um2 for 4 mV sigma, about 2 mV at the CSA output
+XM2 first INN tail VSS sky130_fd_pr__nfet_01v8 w=1.8 l=1 ad=0.52 as=0.52 pd=4.18 ps=4.18   $ weak inversion, 10 fF of input capacitance for a faster preamp pole
+
+* NEUTRALIZATION
+* Each dummy puts the same gate-drain overlap from the other input onto FIRST or MIRROR, so the swing
+* of those nodes reaches SIG and TH in common mode and SIG - TH does not step when COMP switches.
+* Source and drain are tied together, so they carry no current.
+XNP first INP first VSS sky130_fd_pr__nfet_01v8 w=0.9 l=0.15 ad=0.26 as=0.26 pd=2.38 ps=2.38
+XNN mirror INN mirror VSS sky130_fd_pr__nfet_01v8 w=0.9 l=0.15 ad=0.26 as=0.26 pd=2.38 ps=2.38
 
 * MIRROR LOAD
-XM3 mirror mirror VDD VDD sky130_fd_pr__pfet_01v8 w=0.75 l=3 ad=0.22 as=0.22 pd=2.08 ps=2.08   $ W/L of 0.25 for a low gm, about 1.4 mV at the input
-XM4 first mirror VDD VDD sky130_fd_pr__pfet_01v8 w=0.75 l=3 ad=0.22 as=0.22 pd=2.08 ps=2.08   $ 2.25 um2 only, for a mirror pole of about 5 ns
+XM3 mirror mirror VDD VDD sky130_fd_pr__pfet_01v8 w=3 l=3 ad=0.87 as=0.87 pd=6.58 ps=6.58   $ W/L of 1 leaves MIRROR at 0.43 V at ss_cold, so XM2 stays saturated
+XM4 first mirror VDD VDD sky130_fd_pr__pfet_01v8 w=3 l=3 ad=0.87 as=0.87 pd=6.58 ps=6.58   $ 9 um2 holds the mirror's share near 1.4 mV at the input
 
 * SECOND STAGE
 * FIRST is compared with MIRROR, so the trip level follows the load at every corner. The wider
