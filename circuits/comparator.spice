@@ -36,7 +36,7 @@ XM8 second sink VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=
 * through the mirror, which keeps XM3 near its balanced current, and the other clamp returns its current
 * to the tail, so neither adds to the supply.
 XMCL mirror second first VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42   $ minimum L for little Miller load, SECOND near 1.3 V at rest
-XMCH tail second first mirror sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.12 as=0.12 pd=1.42 ps=1.42   $ lvt, so it still clamps at ss_cold (FIRST near 0.6 V)
+XMCH tail second first mirror sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.12 as=0.12 pd=1.42 ps=1.42   $ lvt, so it still clamps at ss_cold (FIRST near 0.5 V)
 * XMCH sits in its own well on MIRROR. A well on FIRST would couple SECOND into FIRST and slow both edges,
 * and a well on VDD raises its threshold through body effect.
 
