@@ -133,6 +133,14 @@ let kickback_step_mv = 1e3*max(max(kick_rise_10mv_v, kick_fall_10mv_v), max(kick
 let kickback_ramp_mv = 1e3*kick_ramp_v
 print kickback_step_mv kickback_ramp_mv
 
+* FIRED STATE
+* Read 30 ns after the 10 mV rise. SECOND held near the driver's trip by the clamp leaves OUT short
+* of the rail and draws shoot-through current in the driver, which shows here first at ff_hot.
+meas tran out_high_v avg v(out) from=230n to=239n
+meas tran supply_fired_a avg i(vsupply) from=230n to=239n
+let supply_fired_ua = -supply_fired_a*1e6
+print out_high_v supply_fired_ua
+
 * SUPPLY CURRENT
 meas tran supply_low_a avg i(vsupply) from=960n to=1000n
 meas tran supply_high_a avg i(vsupply) from=580n to=600n

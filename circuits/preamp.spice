@@ -8,15 +8,16 @@
 XTAIL SRC VB_PRE VDD VDD sky130_fd_pr__pfet_01v8 w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
 
 * INPUT PAIR
-* 11.1 um2 each for 2.5 mV sigma, short L for a VSG that leaves the tail headroom at 1.71 V
+* 5.6 um2 each for 3.5 mV sigma, short L for a VSG that leaves the tail headroom at 1.71 V
+* Half the earlier width halves the drain capacitance on SIG and TH at the same gm, for a pole near 1.1 ns
 * Bulks on the common source, since body effect would cost another 0.1 V of headroom
-XINS OUT_SIG VIN SRC SRC sky130_fd_pr__pfet_01v8 w=30 l=0.37 ad=8.7 as=8.7 pd=60.58 ps=60.58
-XINT OUT_TH VTH SRC SRC sky130_fd_pr__pfet_01v8 w=30 l=0.37 ad=8.7 as=8.7 pd=60.58 ps=60.58
+XINS OUT_SIG VIN SRC SRC sky130_fd_pr__pfet_01v8 w=15 l=0.37 ad=4.35 as=4.35 pd=30.58 ps=30.58
+XINT OUT_TH VTH SRC SRC sky130_fd_pr__pfet_01v8 w=15 l=0.37 ad=4.35 as=4.35 pd=30.58 ps=30.58
 
 * LOADS
 * Poly loads in place of NMOS diodes. Diodes small enough for a sub-ns pole give about 18 mV of input
 * offset sigma at this gain, and these resistors about 0.6 mV.
-* About 59 kOhm for a gain near 2 at tt, with the pole near 1.5 ns
+* About 59 kOhm for a gain near 2 at tt
 XRS OUT_SIG COMMON VSS sky130_fd_pr__res_high_po w=0.35 l=61
 XRT OUT_TH COMMON VSS sky130_fd_pr__res_high_po w=0.35 l=61
 * Sets the output common mode near 0.8 V. It carries the constant total current, so its size costs no speed
