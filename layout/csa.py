@@ -106,7 +106,8 @@ UPPER = ["VSS", "RST_N", "RST", None, "VB_KP", "VB_LOAD", "VB_BOOST", "TP", "CB"
 
 # Shared nets whose two tracks meet left of the rows, beside the capacitors, and those that
 # meet past the rows beside the supplies. RST and RST_N stay off the settling nodes there.
-LEFT_JOGS = ("IN", "VREF", "KG", "Y", "CB")
+# IN and Y meet at their own pins instead, because a jog in the left zone doubles their wiring.
+LEFT_JOGS = ("VREF", "KG", "CB")
 END_JOGS = ("RST", "RST_N", "VDD", "VSS")
 
 PORTS = ("IN OUT CFB KG SL CB CG VREF RST_N EN VB_LOAD VB_BOOST VB_SF VB_KN VB_KP "
@@ -356,7 +357,42 @@ def plate_to_rail(d, x0, x1, rail_y):
     d.rect(MET2, x0 + 0.1, rail_y - 0.2, x1 - 0.1, rail_y + 0.2)
 
 
-def build():
+# TRACK PACKING
+# Nets whose spans do not overlap share a track, which shortens every jog across the channel.
+# IN and the strapped capacitor nets keep fixed lower tracks because the met4 straps cross
+# the other capacitors there. Only quiet nets may lie beside IN.
+FIXED_LOWER = {"IN": 0, "Y": 3, "SG": 6}
+QUIET = {"VREF", "VDD", "VSS", "VB_LOAD", "VB_BOOST", "VB_SF", "VB_KN", "VB_KP", "VB_STAND",
+         "VB_SLOW"}
+SPAN_GAP = 0.6
+
+
+def pack(spans, order, fixed):
+    index = dict(fixed)
+
+    def overlaps(a, b):
+        return a[0] < b[1] + SPAN_GAP and b[0] < a[1] + SPAN_GAP
+
+    def fits(net, k):
+        for other, j in index.items():
+            if j == k and overlaps(spans[net], spans[other]):
+                return False
+            near = "IN" in (net, other) and abs(j - k) == 1
+            if near and not {net, other} - {"IN"} <= QUIET and overlaps(spans[net], spans[other]):
+                return False
+        return True
+
+    for net in order:
+        if net is None or net in index:
+            continue
+        k = 0
+        while not fits(net, k):
+            k += 1
+        index[net] = k
+    return index
+
+
+def build(tracks=None):
     d = Drawing("csa")
 
     # VERTICAL PLAN
@@ -366,19 +402,27 @@ def build():
 
     # CAPACITOR COLUMNS AND LEFT ZONE
     ci_w, cy_w, cf_w = CAPS["CI"][2], CAPS["CY"][2], CAPS["CF"][2]
+    cy_l, cf_l = CAPS["CY"][3], CAPS["CF"][3]
     ci_x = 0.0
-    cy_x = ci_x + ci_w + 0.28 + 1.5
-    cf_x = cy_x + cy_w + 0.28 + 1.5
-    zone = cf_x + cf_w + 0.28 + 1.5
+    zone = ci_x + ci_w + 0.28 + 1.5
     island_x = zone + 0.3
     jog_left = {net: zone + 1.2 + 2.0 * k for k, net in enumerate(LEFT_JOGS)}
     rows_x = zone + 2.0 * len(LEFT_JOGS) + 0.6
 
     # TRACKS
-    track_y = {("n", net): n_base + 0.9 + PITCH * k for k, net in enumerate(LOWER)}
-    first_upper = n_base + 0.9 + PITCH * (len(LOWER) + 1)
-    track_y.update({("p", net): first_upper + PITCH * k for k, net in enumerate(UPPER)})
-    p_base = first_upper + PITCH * (len(UPPER) - 1) + 0.9
+    # Without a packing the listed order is drawn, which gives the spans to pack.
+    if tracks is None:
+        lower = {net: k for k, net in enumerate(LOWER) if net}
+        upper = {net: len(UPPER) - 1 - k for k, net in enumerate(UPPER) if net}
+    else:
+        lower, upper = tracks
+    lower_count = max(lower.values()) + 1
+    upper_count = max(upper.values()) + 1
+    track_y = {("n", net): n_base + 0.9 + PITCH * k for net, k in lower.items()}
+    first_upper = n_base + 0.9 + PITCH * (lower_count + 1)
+    track_y.update({("p", net): first_upper + PITCH * (upper_count - 1 - k)
+                    for net, k in upper.items()})
+    p_base = first_upper + PITCH * (upper_count - 1) + 0.9
 
     # DEVICES
     n_row = Row(d, "n", n_base, +1, n_width)
@@ -388,6 +432,7 @@ def build():
     lower_nets = {net for _, _, net in n_row.pins}
     upper_nets = {net for _, _, net in p_row.pins}
     assert set(LOWER) - {None} == lower_nets, lower_nets ^ set(LOWER)
+    assert set(lower) == lower_nets and set(upper) == upper_nets
     assert set(UPPER) - {None} == upper_nets, upper_nets ^ set(UPPER)
     shared = (lower_nets & upper_nets) - {"VDD", "VSS"}
 
@@ -410,17 +455,27 @@ def build():
     # CAPACITORS
     ci = capacitor(d, ci_x, 0.85, ci_w, CAPS["CI"][3], strap_down=n_row.rail_y - 0.3)
     plate_to_rail(d, ci_x, ci_x + ci_w + 0.28, n_row.rail_y)
-    y_cap = track_y[("n", "Y")] - CAPS["CY"][3] / 2 - 0.14
-    cy = capacitor(d, cy_x, y_cap, cy_w, CAPS["CY"][3], strap_down=n_row.rail_y - 0.3)
+
+    # C_Y and C_F stand over the n row, each beside its own pins, so that Y and IN need
+    # no track out to the capacitor columns. Their vias land on the lower track, right of
+    # the plate by the met3 and capm spacing.
+    pins = {net: [x for x, _, pin in n_row.pins if pin == net] for net in ("Y", "IN")}
+    via_x = {"Y": max(pins["Y"]) + 0.4, "IN": max(pins["IN"]) - 1.8}
+    cy_x = via_x["Y"] - 1.65 - (cy_w + 0.28)
+    cf_x = via_x["IN"] - 1.65 - (cf_w + 0.28)
+    assert cf_x > via_x["Y"] + 1.65
+    y_cap = track_y[("n", "Y")] - cy_l / 2 - 0.14
+    cy = capacitor(d, cy_x, y_cap, cy_w, cy_l, strap_down=n_row.rail_y - 0.3)
     plate_to_rail(d, cy_x, cy_x + cy_w + 0.28, n_row.rail_y)
-    y_cap = track_y[("n", "IN")] - CAPS["CF"][3] / 2 - 0.14
-    cf = capacitor(d, cf_x, y_cap, cf_w, CAPS["CF"][3])
+    y_cap = track_y[("n", "IN")] - cf_l / 2 - 0.14
+    cf = capacitor(d, cf_x, y_cap, cf_w, cf_l)
     d.label(MET3, "CFB", cf_x + 0.07, (cf[1] + cf[3]) / 2)
+    via_x["SG"] = island_x
     for box, net in ((ci, "SG"), (cy, "Y"), (cf, "IN")):
         y = track_y[("n", net)]
         assert box[1] + 0.25 < y < box[3] - 0.25, net
-        d.rect(MET4, (box[0] + box[2]) / 2, y - 0.2, island_x + 0.2, y + 0.2)
-        via_stack_2_3(d, island_x, y)
+        d.rect(MET4, (box[0] + box[2]) / 2, y - 0.2, via_x[net] + 0.2, y + 0.2)
+        via_stack_2_3(d, via_x[net], y)
 
     # TRACKS, STUBS AND JOGS
     reach = {}
@@ -432,7 +487,7 @@ def build():
             via1(d, x, y)
             reach.setdefault((side, net), []).append(x)
     for net in ("SG", "Y", "IN"):
-        reach[("n", net)].append(island_x - 0.1)
+        reach[("n", net)].append(via_x[net] - 0.1)
 
     # Each net of both rows joins its two tracks by a vertical jog, and the supplies
     # reach the far rail the same way.
@@ -462,13 +517,17 @@ def build():
             d.label(MET2, net, min(reach[(side, net)]) - 0.1, track_y[(side, net)])
 
     top = p_row.y(-(p_width + RAIL_GAP + TAP_H)) + 0.4
-    return d, right_edge, top
+    spans = {key: (min(xs) - 0.2, max(xs) + 0.2) for key, xs in reach.items()}
+    return d, right_edge, top, spans
 
 
 def main():
     out = pathlib.Path(sys.argv[1] if len(sys.argv) > 1 else "build/gds/csa.gds")
     out.parent.mkdir(parents=True, exist_ok=True)
-    d, width, height = build()
+    _, _, _, spans = build()
+    lower = pack({net: spans[("n", net)] for net in LOWER if net}, LOWER, FIXED_LOWER)
+    upper = pack({net: spans[("p", net)] for net in UPPER if net}, UPPER[::-1], {"IN": 0})
+    d, width, height, _ = build((lower, upper))
     d.lib.write_gds(str(out))
     print(f"{out}: {width:.2f} x {height:.2f} um, {width * height:.0f} um2")
 
