@@ -362,7 +362,7 @@ def plate_to_rail(d, x0, x1, rail_y):
 # IN and the strapped capacitor nets keep fixed lower tracks because the met4 straps cross
 # the other capacitors there. Only quiet nets may lie beside IN.
 FIXED_LOWER = {"IN": 0, "Y": 3, "SG": 6}
-QUIET = {"VREF", "VDD", "VSS", "VB_LOAD", "VB_BOOST", "VB_SF", "VB_KN", "VB_KP", "VB_STAND",
+QUIET = {"VDD", "VSS", "VB_LOAD", "VB_BOOST", "VB_SF", "VB_KN", "VB_KP", "VB_STAND",
          "VB_SLOW"}
 SPAN_GAP = 0.6
 
