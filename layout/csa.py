@@ -456,11 +456,11 @@ def build(tracks=None):
     ci = capacitor(d, ci_x, 0.85, ci_w, CAPS["CI"][3], strap_down=n_row.rail_y - 0.3)
     plate_to_rail(d, ci_x, ci_x + ci_w + 0.28, n_row.rail_y)
 
-    # C_Y and C_F stand over the n row, each beside its own pins, so that Y and IN need
-    # no track out to the capacitor columns. Their vias land on the lower track, right of
-    # the plate by the met3 and capm spacing.
+    # C_Y and C_F stand over the n row, each just left of its own pins, so that Y and IN
+    # need no track out to the capacitor columns. The C_F plate must not cover IN wiring,
+    # which would add to C_F, so its via lands at the end of the IN track.
     pins = {net: [x for x, _, pin in n_row.pins if pin == net] for net in ("Y", "IN")}
-    via_x = {"Y": max(pins["Y"]) + 0.4, "IN": max(pins["IN"]) - 1.8}
+    via_x = {"Y": min(pins["Y"]) - 0.45, "IN": min(pins["IN"]) - 0.45}
     cy_x = via_x["Y"] - 1.65 - (cy_w + 0.28)
     cf_x = via_x["IN"] - 1.65 - (cf_w + 0.28)
     assert cf_x > via_x["Y"] + 1.65
