@@ -6,7 +6,7 @@
 XM1 X IN VSS VSS sky130_fd_pr__nfet_01v8 w=12 l=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58   $ 7 uA near weak inversion, 167 uS for 6.7 fF of gate
 XM2 Y CG X VSS sky130_fd_pr__nfet_01v8_lvt w=3 l=0.35 ad=0.87 as=0.87 pd=6.58 ps=6.58   $ cascode
 XM4 Y VB_LOAD VDD VDD sky130_fd_pr__pfet_01v8_lvt w=3.2 l=2 ad=0.93 as=0.93 pd=6.98 ps=6.98   $ W/L 1.6 for 0.1 V above VDSAT at ss/1.71 V/70 C; L of 2 keeps the fast loop's phase
-XCY Y VSS sky130_fd_pr__cap_mim_m3_1 w=2.1 l=2.1   $ 10 fF slows the C_F loop at 10 fF detectors
+XCY Y VSS sky130_fd_pr__cap_mim_m3_1 w=1.5 l=1.5   $ 5.4 fF, with about 5 fF of drawn Y wiring gives the 10 fF that slows the C_F loop at 10 fF detectors
 
 * BOOSTER
 XM3 CB X VSS VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58   $ holds X near 0.45 V

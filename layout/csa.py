@@ -44,7 +44,7 @@ DEVICES = {
 # name: top plate, bottom plate, w, l
 CAPS = {
     "CI": ("SG", "VSS", 11, 11),
-    "CY": ("Y", "VSS", 2.1, 2.1),
+    "CY": ("Y", "VSS", 1.5, 1.5),
     "CF": ("IN", "CFB", 1.5, 1.5),
 }
 
