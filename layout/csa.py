@@ -109,6 +109,7 @@ UPPER = ["VSS", "RST_N", "RST", None, "VB_KP", "VB_LOAD", "VB_BOOST", "TP", "CB"
 # IN and Y meet at their own pins instead, because a jog in the left zone doubles their wiring.
 LEFT_JOGS = ("VREF", "KG", "CB")
 END_JOGS = ("RST", "RST_N", "VDD", "VSS")
+HIGH_JOGS = ("IN",)     # on met3, further from the substrate than met1
 
 PORTS = ("IN OUT CFB KG SL CB CG VREF RST_N EN VB_LOAD VB_BOOST VB_SF VB_KN VB_KP "
          "VB_STAND VB_SLOW VDD VSS").split()
@@ -495,10 +496,16 @@ def build(tracks=None):
         x = jog_left.get(net, jog_right.get(net))
         sides = {"VDD": ["n"], "VSS": ["p"]}.get(net, ["n", "p"])
         for side in sides:
-            via1(d, x, track_y[(side, net)])
+            if net not in HIGH_JOGS:
+                via1(d, x, track_y[(side, net)])
             reach[(side, net)].append(x)
         ends = [track_y[(side, net)] for side in sides]
         ends += {"VDD": [p_row.rail_y], "VSS": [n_row.rail_y]}.get(net, [])
+        if net in HIGH_JOGS:
+            d.rect(MET3, x - 0.2, min(ends) - 0.2, x + 0.2, max(ends) + 0.2)
+            for y in ends:
+                d.square(VIA2, x, y, 0.2)
+            continue
         d.rect(MET1, x - STUB / 2, min(ends) - 0.16, x + STUB / 2, max(ends) + 0.16)
     for (side, net), xs in reach.items():
         y = track_y[(side, net)]
