@@ -96,9 +96,9 @@ P_ROW = [
 ]
 
 # TRACKS
-# Lower half from the n row up, upper half from the channel up to the p row. IN lies next
-# to its own row in each half so that its stubs stay short, and every net that swings with
-# OUT is kept off IN and Y, and the reset lines lie between supplies. An empty entry leaves a track free to space two nets apart.
+# Lower half from the n row up, upper half from the channel up to the p row. The packing
+# below takes the nets in this order and gives each the track nearest its row that is free
+# along its span, so IN lies next to its own row in each half and its stubs stay short.
 LOWER = ["IN", None, "VREF", "KG", None, "Y", None, "OUT", "X", "SG", "CG", "CB", "VB_SF", "VB_KN",
          "TN", "SE", "EN", "DR", "SR", "DS", "SO", None, "RST", "RST_N", "VDD"]
 UPPER = ["VSS", "RST_N", "RST", None, "VB_KP", "VB_LOAD", "VB_BOOST", "TP", "CB", "DS", "SO", "TS",
@@ -360,8 +360,9 @@ def plate_to_rail(d, x0, x1, rail_y):
 
 # TRACK PACKING
 # Nets whose spans do not overlap share a track, which shortens every jog across the channel.
-# IN and the strapped capacitor nets keep fixed lower tracks because the met4 straps cross
-# the other capacitors there. Only quiet nets may lie beside IN.
+# IN keeps the lower track next to the n row. Y and SG keep tracks that lie within the
+# height of their capacitor plates, 3 tracks apart so that the plates clear each other.
+# Only bias and supply nets may lie beside IN.
 FIXED_LOWER = {"IN": 0, "Y": 3, "SG": 6}
 QUIET = {"VDD", "VSS", "VB_LOAD", "VB_BOOST", "VB_SF", "VB_KN", "VB_KP", "VB_STAND",
          "VB_SLOW"}
