@@ -2,16 +2,18 @@
 .include rig.spice
 
 * TIMING
-* CLK rises at 10 ns + k 25 ns, and each charge arrives 5 ns after its edge, in crossings 8 and 9.
-.param tclk=25n tedge0=10n kseq=8
+* CLK rises at 10 ns + k 25 ns, and each charge arrives 5 ns after its edge, in the first two
+* crossings that begin trel after RST_N rises. CLK stays low until four crossings before them.
+.param tclk=25n tedge0=10n trst=100n trel=3.5u
+.param kseq={ceil((trst+trel-tedge0)/tclk)}
 .param tq1={tedge0+kseq*tclk+5n} tq2={tq1+tclk}
 .param vcal0=0.3
 .param dv={1500*qe/cinj}
 
 * STIMULUS
-VCLK clk_src 0 pulse(0 {vdd} {tedge0-0.1n} 0.2n 0.2n {tclk/2-0.2n} {tclk})
+VCLK clk_src 0 pulse(0 {vdd} {tedge0+(kseq-4)*tclk-0.1n} 0.2n 0.2n {tclk/2-0.2n} {tclk})
 RCLK clk_src clk 1k
-VRST rst_n_src 0 pwl(0 0 100n 0 100.2n {vdd})
+VRST rst_n_src 0 pwl(0 0 {trst} 0 {trst+0.2n} {vdd})
 RRST rst_n_src rst_n 1k
 VEN en_src 0 {vdd}
 REN en_src en 1k
