@@ -57,7 +57,7 @@ XDSLOW VB_SLOW VDDC pdiode8_lvt w=1 l=4
 BSLOW VB_SLOW VSS I={8*iref_slow}*({vstart}+(1-{vstart})*min(time/{tramp},1))
 
 * PREAMP AND TRIM DAC
-XDPRE VB_PRE VDDC pdiode8 w=16 l=1
+XDPRE VB_PRE VDDC pdiode8 w=40 l=1
 BPRE VB_PRE VSS I={8*iref_pre}*({vstart}+(1-{vstart})*min(time/{tramp},1))
 XDDAC VB_DAC VDDC pdiode8 w=0.42 l=10
 BDAC VB_DAC VSS I={8*iref_dac}*({vstart}+(1-{vstart})*min(time/{tramp},1))

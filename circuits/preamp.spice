@@ -4,15 +4,15 @@
 * cannot starve, so they need no standing current of their own.
 
 * TAIL
-* 4 uA mirrored from the column, W/L of 16 to stay saturated on 0.1 V at ss_cold, L of 1 to hold the copy close there
-XTAIL SRC VB_PRE VDD VDD sky130_fd_pr__pfet_01v8 w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
+* 4 uA mirrored from the column, W/L of 40 to keep 50 mV above VDSAT at ss_cold, L of 1 to hold the copy close there
+XTAIL SRC VB_PRE VDD VDD sky130_fd_pr__pfet_01v8 w=40 l=1 ad=11.6 as=11.6 pd=80.58 ps=80.58
 
 * INPUT PAIR
-* 5.6 um2 each for 3.5 mV sigma, short L for a VSG that leaves the tail headroom at 1.71 V
-* Half the earlier width halves the drain capacitance on SIG and TH at the same gm, for a pole near 1.1 ns
+* 8.1 um2 each for about 3 mV sigma, short L for a VSG that leaves the tail headroom at 1.71 V
+* W of 22 trades drain capacitance on SIG and TH (pole near 1.3 ns) against that headroom
 * Bulks on the common source, since body effect would cost another 0.1 V of headroom
-XINS OUT_SIG VIN SRC SRC sky130_fd_pr__pfet_01v8 w=15 l=0.37 ad=4.35 as=4.35 pd=30.58 ps=30.58
-XINT OUT_TH VTH SRC SRC sky130_fd_pr__pfet_01v8 w=15 l=0.37 ad=4.35 as=4.35 pd=30.58 ps=30.58
+XINS OUT_SIG VIN SRC SRC sky130_fd_pr__pfet_01v8 w=22 l=0.37 ad=6.38 as=6.38 pd=44.58 ps=44.58
+XINT OUT_TH VTH SRC SRC sky130_fd_pr__pfet_01v8 w=22 l=0.37 ad=6.38 as=6.38 pd=44.58 ps=44.58
 
 * LOADS
 * Poly loads in place of NMOS diodes. Diodes small enough for a sub-ns pole give about 18 mV of input
