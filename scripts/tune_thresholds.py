@@ -1,4 +1,6 @@
+import os
 import re
+from concurrent.futures import ThreadPoolExecutor
 import subprocess
 import sys
 from pathlib import Path
@@ -63,11 +65,15 @@ def main(corners):
     for corner in corners:
         if corner not in CORNERS:
             sys.exit(f"unknown corner {corner}; known: {' '.join(CORNERS)}")
-        level, aim = tuned(corner)
+
+    # One single-threaded run a corner, the table written once all have finished
+    with ThreadPoolExecutor(max_workers=int(os.environ.get("TUNE_JOBS", "3"))) as pool:
+        results = list(pool.map(tuned, corners))
+    for corner, (level, aim) in zip(corners, results):
         index = CORNERS[corner][1]
         vth[index], target[index] = f"{level:.5f}", f"{aim:.1f}"
         print(f"{corner}: VTH {vth[index]} V, operating-point target {target[index]} e")
-        TABLE.write_text(table(vth, target))
+    TABLE.write_text(table(vth, target))
 
 
 if __name__ == "__main__":
