@@ -59,6 +59,40 @@ Fast loop at ff_hot with a low MIM corner
   capacitors there are about 20% low and the loop's crossover rises with them. Raising the
   pairs' current for the recovery made it worse. C_F is now 5.4 fF at 60 nA.
 
+Load out of saturation at slow corners
+  The PMOS load (W/L 0.5, strong inversion) kept VSD 45 mV below VDSAT at ss_cold and 99 mV
+  below at ss/1.71 V/70 C, so the charge gain there fell to 18 uV/e. The load is now W/L 1.6
+  (3.2/2) and keeps 121 mV or more at every corner and crossing.
+
+Phase margin lost with a well-saturated load
+  A 5/4 load dropped the fast loop at ff_hot and 100 fF from 55.7 to 46.3 degrees, because
+  the old load's output conductance (0.8 uS, near the edge of saturation) had been damping Y.
+  L is now 2, the follower 4/0.15 at 3.6 uA, which keeps 54.5 degrees or more on the schematic.
+
+Fast N tail short of headroom
+  The N pair's tail kept 57 mV at ss_cold. The pair is now 1.4/0.5 (72 mV). At W of 2 the
+  tail pole fell into the loop and cost 3.5 degrees.
+
+Hits lost with a coarse time step
+  A 2 ns step limit in the start-up bench and 0.5 ns in the mode-change bench lost the 1500 e
+  hit. Both keep a 0.1 ns limit.
+
+Drawn CSA below the schematic's gain
+  The first drawing had 11.8 fF of wiring on IN and 8.5 fF on Y, and its charge gain was 49%
+  below the schematic at tt (14.8 against 29.0 uV/e). Packed channel tracks, C_F and C_Y beside
+  their pins, and IN's crossing on met3 bring IN to 6.2 fF and Y to 5.1 fF. XCY is cut to 5.4 fF
+  so the drawn Y node keeps about 10 fF in all.
+
+Slow release of the drawn slow loop
+  Tracks of 18 to 29 fF on the slow loop's inner nodes and 1 to 2 fF of RST_N coupling into SG
+  and SR left the drawn baseline 15 mV off 1 us after release. Jogs near their pins and reset
+  lines between supply tracks bring it to about 1 mV at 1 us and 0.2 mV at 3.5 us.
+
+Neighbour coupling onto IN
+  After the tracks were packed, VREF sat beside IN with 2.4 fF. VREF is kept off the tracks next
+  to IN (1.1 fF), and the C_F plate is kept off the IN track, since plate-to-track coupling adds
+  straight to C_F.
+
 Benches and stand-ins
 ---------------------
 
@@ -94,6 +128,10 @@ DAC switches and steps
   Regular PMOS switches at L=0.5 now run as cascodes. Units of W=1 L=4 gave steps of 0.6 to
   2.2 mV across seeds. Units of W=0.42 L=10 in strong inversion give about 2.7% a unit.
 
+Preamp tail headroom with a narrow pair
+  Narrowing the pair to 15/0.37 for a faster pole (1.56 to 1.13 ns) left the tail 20 mV above
+  VDSAT at ss_cold. The pair is 22/0.37 and the tail W/L 40, for 59 mV.
+
 Comparator
 ----------
 
@@ -118,6 +156,29 @@ Comparator chatter on a slow ramp
   With a faster second stage, the rest clamp's start-up current came back through the 5 ns
   mirror pole and gave 4 to 10 edges on a slow ramp when the overdrive was under 0.3 mV. The
   second stage stays at 1.25 uA with a 1:1 output mirror, for 2 edges in every sample tried.
+
+Input step when COMP switched
+  At ss_cold MIRROR sat at 0.295 V with the tail at 0.188 V, so the input device on the FIRST
+  side ran in triode and its channel coupled FIRST's 0.3 to 0.4 V swing into TH (10 to 15 mV at
+  the inputs, and a 12 ns release). A wider mirror (3/3), a smaller pair (1.8/1, about 10 fF)
+  and gate-overlap dummies that load both inputs alike bring the step to 0.1 mV at tt and
+  3.3 mV at ss_cold.
+
+Cascoded comparator
+  An lvt mirror with NMOS cascodes put FIRST at 0.85 to 1.4 V across corners, where the rest
+  clamp would need SECOND above VDD, and returning the clamp current to the cascode cut it off
+  (29 ns fall). Abandoned.
+
+Chatter with a small mirror
+  A 1/1 or 2/2 mirror lowered the firing excess from 8.5 to 5.1 mV and the ss_cold release to
+  18.6 ns, but gave 4 to 8 edges on a 6 mV/us ramp (a 30 ns oscillation near the trip point), and
+  26 to 126 with a longer high clamp. The 3/3 mirror stays.
+
+Output high at ff_hot
+  While COMP is high with a small overdrive, the high clamp holds SECOND near 0.71 V, close to
+  the driver's switching point, so COMP sits at 1.80 V and the comparator draws about 14 uA
+  instead of 3.8 uA for the length of a hit. A longer clamp (L 0.7) cures it but slows the
+  ss_cold release. Open.
 
 Hit logic
 ---------

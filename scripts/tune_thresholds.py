@@ -73,7 +73,10 @@ def main(corners):
         index = CORNERS[corner][1]
         vth[index], target[index] = f"{level:.5f}", f"{aim:.1f}"
         print(f"{corner}: VTH {vth[index]} V, operating-point target {target[index]} e")
-    TABLE.write_text(table(vth, target))
+    # Replaced whole, because benches of a running sign-off may be reading it
+    fresh = TABLE.with_suffix(".new")
+    fresh.write_text(table(vth, target))
+    fresh.replace(TABLE)
 
 
 if __name__ == "__main__":
