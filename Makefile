@@ -5,7 +5,7 @@ CROSSINGS := ss_hot ff_low_hot ff_low_cold ss_passives_low ff_passives_high
 CROSSING_BENCHES := sequence noise stability leakage preamp_block comparator_block test_buffer_block hit_logic_block
 export TMPDIR ?= /tmp
 
-.PHONY: all sequence test unit signoff pending hit_logic check-generated thresholds review trim-ends mode-change crossings gds clean
+.PHONY: all sequence test unit signoff noise-schematic pending hit_logic check-generated thresholds review trim-ends mode-change crossings gds clean
 
 all: check-generated
 
@@ -14,13 +14,17 @@ sequence:
 	$(SIGNOFF) sim $(CONFIG) sequence --corner tt
 
 # TESTS
-test: check-generated unit signoff pending
+test: check-generated unit signoff noise-schematic pending
 
 unit:
 	python3 -m unittest discover -s tests -t .
 
 signoff: gds
 	for config in $(filter-out %.limits.toml,$(wildcard signoff/*.toml)); do $(SIGNOFF) run $$config || exit 1; done
+
+# ENC is a row on the extracted CSA; the schematic's figure is printed beside it.
+noise-schematic:
+	$(SIGNOFF) sim $(CONFIG) noise --schematic --out build/noise_schematic
 
 pending:
 	@echo "signoff/pending:"
