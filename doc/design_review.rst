@@ -133,15 +133,156 @@ Cases of the second review
        every corner and crossing in its block bench.
      - Own rows monitor_gain_1000e and monitor_gain_8000e (buffer on, 5 pF on MON). Gain 0.59 to 0.62 at 1000 e and 0.66 to 0.67 at 8000 e over the corners.
 
+Findings of the review of the first cut
+---------------------------------------
+
+The first cut departed from the plan (complementary fast pairs, a standing current, a settling
+amplifier, one follower, poly preamp loads, a clamped NMOS-input comparator, a three-follower
+test buffer), so it had the same kind of review, by case, on its netlists and waveforms. Its
+findings are R12 to R18. "Drawn" figures come from ``signoff run signoff/taypix.toml`` with the
+extracted CSA in the channel, "schematic" figures from ``signoff sim ... --schematic`` runs of the
+same tree or of the CSA's own design runs, as named.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 12 30 22
+
+   * -
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Shown by
+   * - R12
+     - The CSA's PMOS load kept VSD 45 mV below VDSAT at ss_cold and 99 mV below at
+       ss/1.71 V/70 C, and the charge gain there fell to 18 uV/e.
+     - Degrades every figure in electrons at slow corners.
+     - Load W/L 1.6 (3.2/2), follower 4/0.15 at 3.6 uA, N pair 1.4/0.5. The preamp pair is
+       22/0.37 with a tail of W/L 40.
+     - ``headroom`` (schematic, with ``--schematic``): least VDS - VDSAT 59 mV at ss_cold (preamp
+       tail), 119 mV at ss/1.71 V/70 C; the CSA's load keeps 121 mV or more at every corner and
+       crossing. Charge gain at the comparator input 35 to 51 uV/e over corners and crossings
+       (schematic), about 18% each way, which is wider than the 15% aimed at: the CSA's gain
+       follows the MIM corner of C_F.
+   * - R13
+     - ENC was read at the CSA output, not at the discriminator input.
+     - The ENC row was read at the wrong node.
+     - The noise bench reads .noise at SIG - TH over the transient gain there at 500 e (below
+       threshold, so the comparator does not switch), and prints the CSA-output figure beside
+       it, with each device's share.
+     - ``noise``, drawn: 119.1 / 119.5 / 124.6 e at ss_cold / tt / ff_hot; 139.2 e at
+       ss/1.71 V/70 C. CI also prints the schematic figure (``make noise-schematic``).
+   * - R14
+     - COMP fell 28 ns after 1500 e at ss_cold, and a 13 to 15 mV step reached SIG - TH when
+       COMP switched.
+     - Dead time at slow corners once extraction adds delay.
+     - Wider comparator mirror (3/3), smaller pair (1.8/1, about 10 fF), and gate-overlap
+       dummies that load both inputs alike. Three further attempts (a 1/1 mirror with an lvt
+       rest clamp, a longer high clamp, a 3 uA tail) reached 18.6 ns at ss_cold but chattered on
+       a slow ramp or wasted current at ff_hot, and were reverted. Open.
+     - ``sequence`` (row comparator_clear_1500e), drawn: 17.5 / 22.5 / 15.8 ns at tt / ss_cold /
+       ff_hot, 22.0 ns at ss/1.71 V/70 C, so the row is pending. ``double`` (row double_1500e):
+       hit, hit at every corner. Kickback at the comparator's inputs in its block bench 0.14 /
+       3.25 / 0.07 mV (schematic).
+   * - R15
+     - The trim aimed at 1000 e in operating points, so trimmed channels fired near 1230 e.
+     - The main figure was not taken at 1000 e.
+     - ``make thresholds`` writes beside each VTH the operating-point threshold at which the
+       nominal channel fires at 1000 e, and the trim picks the code nearest it, then bisects the
+       firing threshold there. The gap itself is still open: three attempts (smaller comparator
+       mirror, narrower preamp pair, both) brought it to 133 to 144 e at best, with a chatter.
+     - ``trim``, drawn, 40 samples: 19.9 e rms after trim in operating points, codes 0 to 14,
+       centred on 8 and 9; 69.5 e rms in firing thresholds (pending); 203.5 e before trim with an
+       LSB of 73.6 e, so 3.5 sigma does not fit the range. ``threshold`` (row fire_minus_op),
+       drawn: 240 / 248 / 214 e at tt / ss_cold / ff_hot, pending.
+   * - R16
+     - At RST_N release the baseline moved by up to 21.7 mV over 10 samples.
+     - Wrong hits in the first microseconds after reset.
+     - The release-to-first-valid-crossing time is 3.5 us. Every bench that counts crossings
+       after a release (sequence, double, threshold, startup, mode_change) keeps CLK low for that
+       time and starts it four crossings before the first counted one.
+     - Row release_settling (startup, 10 samples at tt, 50 fF, 20 nA): 0.59 mV worst on the
+       schematic, 2.07 mV in one sample on the drawn CSA (pending). Without leakage the
+       schematic is up to 4.3 mV off (own pending item).
+   * - R17
+     - ``make crossings`` stopped before running, and the crossings were not run.
+     - The corners could not count as closed.
+     - The crossings have their own corners in review/crossings.toml (outside CI) and their own
+       tuned VTH.
+     - See the crossings table below.
+   * - R18
+     - Four 8000 e charges in a row raise the threshold by about 160 e for a microsecond.
+     - Minor, no row.
+     - None. To be stated in the datasheet's operating notes.
+     - ``sequence``: baseline4_mv -2.8 mV at ss/1.71 V/70 C (drawn).
+
+Crossings
+---------
+
+VTH and the trim target were tuned at each crossing by ``make thresholds``. CSA and
+discriminator figures are schematic runs of the block benches; channel rows marked drawn ran
+with the extracted CSA.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Crossing
+     - Headroom (mV)
+     - ENC (e)
+     - Fast-loop margin (deg)
+     - Sequence, recovery, COMP clear
+     - Comparator delay rise / fall at 10 mV (ns)
+   * - ss, 1.71 V, -20 C (ss_cold)
+     - 59
+     - 117.6; 119.1 drawn
+     - 61.3; 56.0 drawn
+     - 5, 34.5 ns, 22.5 ns drawn
+     - 5.48 / 9.78
+   * - ss, 1.71 V, 70 C
+     - 119
+     - 135.4; 139.2 drawn
+     - 59.6
+     - 5, 37.2 ns, 22.0 ns drawn
+     - 5.66 / 7.90
+   * - ff, 1.71 V, 70 C
+     - 136
+     - 121.0
+     - 57.2
+     - 5, 28.3 ns, 17.2 ns
+     - 5.04 / 5.35
+   * - ff, 1.71 V, -20 C
+     - 96
+     - 102.2
+     - 56.9
+     - 5, 27.0 ns, 16.4 ns
+     - 4.57 / 6.11
+   * - ss devices, low R and C
+     - 103
+     - 116.1
+     - 57.1
+     - 5, 31.4 ns, 21.7 ns
+     - 5.36 / 7.94
+   * - ff devices, high R and C
+     - 151
+     - 121.5; 122.7 drawn
+     - 56.6
+     - 5, 34.0 ns, 17.3 ns drawn
+     - 4.93 / 5.36
+
+Schematic figures of the crossings other than ss_cold were taken before the standing current
+went from 30 to 20 nA and the preamp pair changed; the sequence there ran on stand-in VTH values
+except where marked drawn. Below 55 degrees (the target before drawing) the fast loop sits at
+52.8 degrees drawn at tt with 10 fF, and ENC misses the 135 e target at ss/1.71 V/70 C; both
+limits hold.
+
 Changes from the plan
 ---------------------
 
-The first cut departs from the plan in these places. They have not yet had the independent
-review that a change of architecture needs, and that review is listed as open.
+The first cut's departures from the plan had their review with R12 to R18 above:
 
 - Fast loop: two complementary pairs in place of one pair and a mirror.
-- Slow loop: a standing current of 30 nA, and a separate settling amplifier in place of a
+- Slow loop: a standing current (now 20 nA), and a separate settling amplifier in place of a
   boosted tail.
-- CSA: one follower, with 10 fF on the high-impedance node.
+- CSA: one follower, with a capacitor on the high-impedance node (5.4 fF drawn, plus about 5 fF
+  of wiring).
 - Preamp: poly loads to a shared diode in place of NMOS diode loads.
 - Test buffer: three followers in place of one PMOS follower and an output switch.
