@@ -4,7 +4,7 @@
 * TIMING
 * CLK rises at 10 ns + k 25 ns, and each charge arrives 5 ns after its edge, in the first two
 * crossings that begin trel after RST_N rises. CLK stays low until four crossings before them.
-.param tclk=25n tedge0=10n trst=100n trel=3.5u
+.param tclk=25n tedge0=10n trst=100n trel=5u
 .param kseq={ceil((trst+trel-tedge0)/tclk)}
 .param tq1={tedge0+kseq*tclk+5n} tq2={tq1+tclk}
 .param vcal0=0.3

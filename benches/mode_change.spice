@@ -5,7 +5,7 @@
 * EN rises at ten while RST_N is low, RST_N is released at trst, and the counted
 * crossings start at the first clock edge trel later. CLK stays low until four
 * crossings before it.
-.param ten=1u trst=4u trel=3.5u tclk=25n tedge0=10n
+.param ten=1u trst=4u trel=5u tclk=25n tedge0=10n
 .param kfirst={ceil((trst+trel-tedge0)/tclk)}
 .param tfirst={tedge0+kfirst*tclk}
 .param tclock={tfirst-4*tclk}

@@ -6,7 +6,7 @@
 * arrives 5 ns after edge k. The sequence starts at the first crossing that begins trel
 * after RST_N rises, because the baseline moves at the release. CLK stays low until four
 * crossings before it, which keeps the wait cheap.
-.param tclk=25n tedge0=10n trst=100n trel=3.5u
+.param tclk=25n tedge0=10n trst=100n trel=5u
 .param kseq={ceil((trst+trel-tedge0)/tclk)}
 .param tq1={tedge0+kseq*tclk+5n}
 .param vcal0=0.3

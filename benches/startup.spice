@@ -7,7 +7,7 @@
 * moves after the release and the first counted crossing starts trel later. CLK stays
 * low until four crossings before it, which keeps the wait cheap.
 .param vstart=0 tramp=200n cdec=1a
-.param trst=4u trel=3.5u tclk=25n tedge0=10n
+.param trst=4u trel=5u tclk=25n tedge0=10n
 .param kfirst={ceil((trst+trel-tedge0)/tclk)}
 .param tfirst={tedge0+kfirst*tclk}
 .param tclock={tfirst-4*tclk}

@@ -7,9 +7,9 @@
 
 * STIMULUS
 * One rising step of VCAL_HI per run. For the hit run RST_N rises at 100 ns, CLK starts four
-* crossings before the first one that begins 3.5 us later, and 1200 e and 800 e arrive in
-* crossings 144 and 156, both steps upward, so no INJ edge falls between them.
-VCLK clk_src 0 pulse(0 {clkon*vdd} {tedge0+140*tclk-0.1n} 0.2n 0.2n {tclk/2-0.2n} {tclk})
+* crossings before the first one that begins 5 us later, and 1200 e and 800 e arrive in
+* crossings 204 and 216, both steps upward, so no INJ edge falls between them.
+VCLK clk_src 0 pulse(0 {clkon*vdd} {tedge0+200*tclk-0.1n} 0.2n 0.2n {tclk/2-0.2n} {tclk})
 RCLK clk_src clk 1k
 VRST rst_n_src 0 pwl(0 {(1-rstlow)*vdd} 100n {(1-rstlow)*vdd} 100.2n {vdd})
 RRST rst_n_src rst_n 1k
@@ -74,11 +74,11 @@ end
 alterparam qinj = 1200
 alterparam clkon = 1
 alterparam rstlow = 1
-alterparam tinj = 3615n
+alterparam tinj = 5115n
 reset
-tran 0.05n 3960n
-meas tran h1200 find v(hit) at=3637n
-meas tran h800 find v(hit) at=3937n
+tran 0.05n 5460n
+meas tran h1200 find v(hit) at=5137n
+meas tran h800 find v(hit) at=5437n
 
 let gain_uv_per_e = $gainv*1e6
 let op_e = $opv

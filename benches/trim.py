@@ -143,6 +143,16 @@ def ramp_thresholds(log, codes, gain):
     return table
 
 
+def bracketed(log, low, high):
+    """The firing threshold from a bisection between low and high, or None where it stopped at an end."""
+    found_low, found_high = single(log, "fire_low"), single(log, "fire_high")
+    if not low <= found_low < found_high <= high:
+        raise RuntimeError(f"the bisection left its bracket: {found_low} to {found_high} outside {low} to {high}")
+    if abs(found_low - low) < 1e-3 or abs(found_high - high) < 1e-3:
+        return None
+    return (found_low + found_high) / 2
+
+
 class Sample:
     def __init__(self, environment):
         self.environment = environment
@@ -200,10 +210,9 @@ def main():
     predicted = fine[code] + FIRING_E - aim
     fired = None
     for low, high, steps in ((predicted - FIRING_SPAN_E, predicted + FIRING_SPAN_E, FIRING_STEPS), (*WIDE_BRACKET_E, WIDE_STEPS)):
-        log = sample.run(FIRING.format(code=code, low=f"{low:.1f}", high=f"{high:.1f}", steps=steps))
-        found_low, found_high = single(log, "fire_low"), single(log, "fire_high")
-        if abs(found_low - low) > 1e-3 and abs(found_high - high) > 1e-3:
-            fired = (found_low + found_high) / 2
+        low, high = round(low, 1), round(high, 1)
+        fired = bracketed(sample.run(FIRING.format(code=code, low=f"{low:.1f}", high=f"{high:.1f}", steps=steps)), low, high)
+        if fired is not None:
             break
     if fired is None:
         raise RuntimeError(f"the firing threshold at code {code} lies outside {WIDE_BRACKET_E[0]} to {WIDE_BRACKET_E[1]} e")

@@ -11,7 +11,7 @@ XIN3 T3B T3 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1
 XIP3 T3B T3 VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
 * UNIT SOURCES
-* 4.2 um2 in strong inversion, about 3% sigma on a 47 nA unit
+* 4.2 um2 in strong inversion, about 3% sigma on a 76 nA unit
 XU0A D0 VB_DAC VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=10 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
 XU1A D1 VB_DAC VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=10 ad=0.122 as=0.122 pd=1.42 ps=1.42

@@ -88,6 +88,22 @@ Slow release of the drawn slow loop
   and SR left the drawn baseline 15 mV off 1 us after release. Jogs near their pins and reset
   lines between supply tracks bring it to about 1 mV at 1 us and 0.2 mV at 3.5 us.
 
+Reset lines beside the integrator
+  After the settling amplifier was drawn with its own tracks, the drawn baseline sat 3 mV off
+  1 us after release at tt with no mismatch (0.5 mV on the schematic), and one of 10 samples
+  was 2.1 mV off at 3.5 us. RST ran beside SO over 18 um (1.6 fF) and the dummy's RST_N pad
+  stood between two SG contacts (0.8 fF), which put about 1.4 fC on C_I at the release.
+  RST_N and RST now take the top tracks above VDD, and the switch's and the dummy's pads each
+  stand beside one SG contact, so their couplings into SG and SO cancel to 0.02 fF.
+
+Handover offset of the settling amplifier
+  With the kick gone, a 4 um2 settling pair still handed the slow amplifier up to 27 mV of
+  offset, and the baseline was 2.2 mV off 3.5 us after release in one of 10 samples. The
+  settling pair and mirror are now 16 um2 each, and the standing source is 30 nA, which
+  keeps the sink's transconductance up at zero leakage. Worst of 10 samples 3.5 us after
+  release: 0.29 mV at 20 nA and 1.13 mV without leakage, so the first counted crossing now
+  starts 5 us after release.
+
 Neighbour coupling onto IN
   After the tracks were packed, VREF sat beside IN with 2.4 fF. VREF is kept off the tracks next
   to IN (1.1 fF), and the C_F plate is kept off the IN track, since plate-to-track coupling adds
@@ -95,6 +111,12 @@ Neighbour coupling onto IN
 
 Benches and stand-ins
 ---------------------
+
+Firing search that stopped at its top
+  The trim bench compared the bisection's result with its unrounded bracket, while the deck
+  had the bracket rounded to 0.1 e, so four samples that never fired inside the bracket were
+  taken as firing at its top. The bracket is now rounded before use and a result at either
+  end widens the search.
 
 Recovery read at the comparator
   The first recovery figure timed the comparator's fall, which at ss_cold adds 10 to 15 ns
@@ -173,6 +195,15 @@ Chatter with a small mirror
   A 1/1 or 2/2 mirror lowered the firing excess from 8.5 to 5.1 mV and the ss_cold release to
   18.6 ns, but gave 4 to 8 edges on a 6 mV/us ramp (a 30 ns oscillation near the trip point), and
   26 to 126 with a longer high clamp. The 3/3 mirror stays.
+
+Firing threshold moved by the second stage's offset
+  After trim on operating points, some samples fired 430 e above their operating-point
+  threshold and others 185 e above it (69 e rms over 40 samples). The second stage's pair and
+  mirror were 0.15 to 0.4 um2, and their offset set how high SECOND rested, so the rest clamp
+  held FIRST for longer in some samples. A larger rest clamp made it worse (up to 880 e). A second
+  stage of four times the area at the same W/L brought the same four samples to 215 to 300 e
+  and the dispersion to 46.8 e, but gave 4 and 6 edges on a 6 mV/us ramp at ss_cold and ff_hot
+  (its mirror pole is four times slower), so it was reverted. Open.
 
 Output high at ff_hot
   While COMP is high with a small overdrive, the high clamp holds SECOND near 0.71 V, close to

@@ -27,10 +27,10 @@ DEVICES = {
     "MST": ("pfet_lvt", "TS", "VB_SLOW", "VDD", 1, 4),
     "MRT": ("pfet_lvt", "RB", "VB_SLOW", "VDD", 10, 1),
     "MRS": ("pfet", "TR", "RST_N", "RB", 1, 0.15),
-    "MRA": ("pfet_lvt", "DR", "VREF", "TR", 2, 2),
-    "MRB": ("pfet_lvt", "SR", "SL", "TR", 2, 2),
-    "MRD": ("nfet", "DR", "DR", "VSS", 2, 2),
-    "MRM": ("nfet", "SR", "DR", "VSS", 2, 2),
+    "MRA": ("pfet_lvt", "DR", "VREF", "TR", 4, 4),
+    "MRB": ("pfet_lvt", "SR", "SL", "TR", 4, 4),
+    "MRD": ("nfet", "DR", "DR", "VSS", 4, 4),
+    "MRM": ("nfet", "SR", "DR", "VSS", 4, 4),
     "MIP": ("pfet", "RST", "RST_N", "VDD", 0.42, 0.15),
     "MIN": ("nfet", "RST", "RST_N", "VSS", 0.42, 0.15),
     "MRE": ("nfet", "SR", "EN", "SE", 0.42, 0.5),
@@ -64,8 +64,10 @@ N_ROW = [
     (["M6"], "OUT"),
     (["MNT"], "TN"),
     (["MEN"], "SO"),
-    (["MRX"], "SG"),
+    # Each gate pad stands right of its island, so the switch's RST pad and its dummy's
+    # RST_N pad each sit beside one SG contact, and their couplings into SG cancel.
     (["MRW"], "SG"),
+    (["MRX"], "SG"),
     (["MRE"], "SE"),
     (["MIN"], "RST"),
     (["D"], "MSD"),
@@ -100,7 +102,7 @@ P_ROW = [
 # below takes the nets in this order and gives each the track nearest its row that is free
 # along its span, so IN lies next to its own row in each half and its stubs stay short.
 LOWER = ["IN", None, "VREF", "KG", None, "Y", None, "OUT", "X", "SG", "CG", "CB", "VB_SF", "VB_KN",
-         "TN", "SE", "EN", "DR", "SR", "DS", "SO", None, "RST", "RST_N", "VDD"]
+         "TN", "SE", "EN", "DR", "SR", "DS", "SO", None, "VDD", "RST_N", "RST"]
 UPPER = ["VSS", "RST_N", "RST", None, "VB_KP", "VB_LOAD", "VB_BOOST", "TP", "CB", "DS", "SO", "TS",
          "VB_SLOW", "DR", "SR", "TR", "RB", "VB_STAND", "SL", None, "Y", None, "KG", "VREF", None, "IN"]
 
@@ -363,7 +365,10 @@ def plate_to_rail(d, x0, x1, rail_y):
 # IN keeps the lower track next to the n row. Y and SG keep tracks that lie within the
 # height of their capacitor plates, 3 tracks apart so that the plates clear each other.
 # Only bias and supply nets may lie beside IN.
-FIXED_LOWER = {"IN": 0, "Y": 3, "SG": 6}
+# RST_N and RST take the top two lower tracks, above the VDD track, which shields the slow
+# loop's tracks from them: they swing 1.8 V at the release, and charge coupled into SO or SG
+# lands on C_I and moves the baseline for microseconds (5 mV on SG with RST beside SO).
+FIXED_LOWER = {"IN": 0, "Y": 3, "SG": 6, "RST_N": 10, "RST": 11}
 QUIET = {"VDD", "VSS", "VB_LOAD", "VB_BOOST", "VB_SF", "VB_KN", "VB_KP", "VB_STAND",
          "VB_SLOW"}
 SPAN_GAP = 0.6
@@ -534,6 +539,7 @@ def main():
     out.parent.mkdir(parents=True, exist_ok=True)
     _, _, _, spans = build()
     lower = pack({net: spans[("n", net)] for net in LOWER if net}, LOWER, FIXED_LOWER)
+    assert lower["VDD"] == FIXED_LOWER["RST_N"] - 1, lower["VDD"]
     upper = pack({net: spans[("p", net)] for net in UPPER if net}, UPPER[::-1], {"IN": 0})
     d, width, height, _ = build((lower, upper))
     d.lib.write_gds(str(out))

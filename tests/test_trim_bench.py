@@ -64,5 +64,33 @@ class Ramp(unittest.TestCase):
         self.assertIn("tran 20n 4.0000e-06", block)
 
 
+def firing(low, high):
+    return f"fire_low = {low:.10e}\nfire_high = {high:.10e}\n"
+
+
+class Bracketed(unittest.TestCase):
+    def test_inside_gives_midpoint(self):
+        self.assertAlmostEqual(trim_bench.bracketed(firing(1012.5, 1017.5), 900.0, 1100.0), 1015.0)
+
+    def test_stopped_at_top_is_none(self):
+        # the deck prints the bracket as it was written, to one decimal
+        self.assertIsNone(trim_bench.bracketed(firing(1153.4, 1158.4), 838.6, 1158.4))
+
+    def test_stopped_at_bottom_is_none(self):
+        self.assertIsNone(trim_bench.bracketed(firing(838.6, 843.6), 838.6, 1158.4))
+
+    def test_swapped_ends_fail(self):
+        with self.assertRaises(RuntimeError):
+            trim_bench.bracketed(firing(1017.5, 1012.5), 900.0, 1100.0)
+
+    def test_outside_bracket_fails(self):
+        with self.assertRaises(RuntimeError):
+            trim_bench.bracketed(firing(1200.0, 1210.0), 900.0, 1100.0)
+
+    def test_missing_end_fails(self):
+        with self.assertRaises(RuntimeError):
+            trim_bench.bracketed("fire_low = 1012.5\n", 900.0, 1100.0)
+
+
 if __name__ == "__main__":
     unittest.main()
