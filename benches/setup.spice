@@ -19,7 +19,10 @@ XCOL vb_load vb_boost vb_sf vb_kn vb_kp vb_stand vb_slow vb_pre vb_dac vb_comp v
 VVREF vref_src 0 pwl(0 {vstart*vref} {tramp} {vref})
 RVREF vref_src vref 10k
 CVREF vref 0 1p
-VVTH vth_src 0 dc {vth} pwl(0 {vstart*vth} {tramp} {vth} {tramp0} {vth} {tramp0+1n} {vth+vramp0} {tramp1} {vth+vramp1})
+* A threshold ramp first dips VTH by 40 mV for 0.3 us, so COMP starts it low. At an end code
+* of the trim DAC some samples have a second operating point with COMP high at rest.
+VVTH vth_src 0 dc {vth} pwl(0 {vstart*vth} {tramp} {vth} {tramp0-0.7u} {vth} {tramp0-0.7u+1n} {vth-0.04}
++ {tramp0-0.4u} {vth-0.04} {tramp0-0.4u+1n} {vth} {tramp0} {vth} {tramp0+1n} {vth+vramp0} {tramp1} {vth+vramp1})
 RVTH vth_src vth 10k
 CVTH vth 0 1p
 

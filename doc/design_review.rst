@@ -178,9 +178,10 @@ same tree or of the CSA's own design runs, as named.
      - Wider comparator mirror (3/3), smaller pair (1.8/1, about 10 fF), and gate-overlap
        dummies that load both inputs alike. Three further attempts (a 1/1 mirror with an lvt
        rest clamp, a longer high clamp, a 3 uA tail) reached 18.6 ns at ss_cold but chattered on
-       a slow ramp or wasted current at ff_hot, and were reverted. Open.
-     - ``sequence`` (row comparator_clear_1500e), drawn: 17.5 / 22.5 / 15.8 ns at tt / ss_cold /
-       ff_hot, 22.0 ns at ss/1.71 V/70 C, so the row is pending. ``double`` (row double_1500e):
+       a slow ramp or wasted current at ff_hot, and were reverted. Out of reach after these
+       three recorded attempts (doc/attempts).
+     - ``sequence`` (row comparator_clear_1500e), drawn: 17.4 / 22.3 / 16.0 ns at tt / ss_cold /
+       ff_hot, 22.0 ns at ss/1.71 V/70 C (before the last changes), so the row is pending. ``double`` (row double_1500e):
        hit, hit at every corner. Kickback at the comparator's inputs in its block bench 0.14 /
        3.25 / 0.07 mV (schematic).
    * - R15
@@ -188,21 +189,28 @@ same tree or of the CSA's own design runs, as named.
      - The main figure was not taken at 1000 e.
      - ``make thresholds`` writes beside each VTH the operating-point threshold at which the
        nominal channel fires at 1000 e, and the trim picks the code nearest it, then bisects the
-       firing threshold there. The gap itself is still open: three attempts (smaller comparator
-       mirror, narrower preamp pair, both) brought it to 133 to 144 e at best, with a chatter.
-     - ``trim``, drawn, 40 samples: 19.9 e rms after trim in operating points, codes 0 to 14,
-       centred on 8 and 9; 69.5 e rms in firing thresholds (pending); 203.5 e before trim with an
-       LSB of 73.6 e, so 3.5 sigma does not fit the range. ``threshold`` (row fire_minus_op),
-       drawn: 240 / 248 / 214 e at tt / ss_cold / ff_hot, pending.
+       firing threshold there. The gap itself is out of reach after three recorded attempts
+       (smaller comparator mirror, narrower preamp pair, both: 133 to 144 e at best, with a
+       chatter). The firing dispersion at the chosen code follows the comparator's second-stage
+       offset; a second stage of four times the area halved its spread but chattered on a slow
+       ramp (doc/attempts). The DAC's unit is now 76 nA (LSB about 118 e), so the pre-trim spread
+       fits 3.5 sigma above mid-code (row trim_range_above).
+     - ``trim``, drawn, 40 samples (``signoff sim signoff/taypix.toml trim --corner tt --samples
+       40``): 33.4 e rms after trim in operating points, codes 2 to 12; 96.6 e rms in firing
+       thresholds (out of reach); 224.9 e before trim; mean range above mid-code 819 e (least
+       774 e) against 3.5 sigma of 787 e. ``threshold`` (row fire_minus_op), drawn: 236 / 252 /
+       208 e at tt / ss_cold / ff_hot, out of reach.
    * - R16
      - At RST_N release the baseline moved by up to 21.7 mV over 10 samples.
      - Wrong hits in the first microseconds after reset.
-     - The release-to-first-valid-crossing time is 3.5 us. Every bench that counts crossings
-       after a release (sequence, double, threshold, startup, mode_change) keeps CLK low for that
-       time and starts it four crossings before the first counted one.
-     - Row release_settling (startup, 10 samples at tt, 50 fF, 20 nA): 0.59 mV worst on the
-       schematic, 2.07 mV in one sample on the drawn CSA (pending). Without leakage the
-       schematic is up to 4.3 mV off (own pending item).
+     - The reset lines are shielded from the integrator's tracks and their couplings into SG
+       cancel; the settling pair and mirror are 16 um2; the standing source is 30 nA. The
+       release-to-first-valid-crossing time is 5 us. Every bench that counts crossings after a
+       release (sequence, double, threshold, startup, mode_change) keeps CLK low for that time
+       and starts it four crossings before the first counted one.
+     - Row release_settling (startup, 10 samples at tt, 50 fF, 0 and 20 nA), drawn: 0.57 mV
+       worst without leakage, 0.08 mV at 20 nA. 3.5 us after release the worst sample was 1.13
+       mV off without leakage.
    * - R17
      - ``make crossings`` stopped before running, and the crossings were not run.
      - The corners could not count as closed.
@@ -268,8 +276,8 @@ with the extracted CSA.
      - 5, 34.0 ns, 17.3 ns drawn
      - 4.93 / 5.36
 
-Schematic figures of the crossings other than ss_cold were taken before the standing current
-went from 30 to 20 nA and the preamp pair changed; the sequence there ran on stand-in VTH values
+Schematic figures of the crossings other than ss_cold were taken with the standing current at
+30 nA, as now, but before the preamp pair, the settling amplifier and the DAC's unit changed; the sequence there ran on stand-in VTH values
 except where marked drawn. Below 55 degrees (the target before drawing) the fast loop sits at
 52.8 degrees drawn at tt with 10 fF, and ENC misses the 135 e target at ss/1.71 V/70 C; both
 limits hold.
@@ -280,7 +288,7 @@ Changes from the plan
 The first cut's departures from the plan had their review with R12 to R18 above:
 
 - Fast loop: two complementary pairs in place of one pair and a mirror.
-- Slow loop: a standing current (now 20 nA), and a separate settling amplifier in place of a
+- Slow loop: a standing current (30 nA), and a separate settling amplifier in place of a
   boosted tail.
 - CSA: one follower, with a capacitor on the high-impedance node (5.4 fF drawn, plus about 5 fF
   of wiring).

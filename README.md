@@ -75,8 +75,9 @@ the model, the logic bench and the flow are not built yet, and every open item i
 
 RST_N must stay low for at least 4 us once the supplies and the column's biases are stable,
 because the slow loop's amplifier has to bias its own mirror before the release. The first valid
-crossing starts 3.5 us after RST_N rises, because the baseline moves when the settling amplifier
-hands over to the slow amplifier. A settling
+crossing starts 5 us after RST_N rises, because the baseline moves when the settling amplifier
+hands over to the slow amplifier (within 1 mV by then in every mismatch sample, with or without
+leakage). A settling
 amplifier drives the leakage loop while RST_N is low. EN and BUF_EN change only while RST_N is
 low, and the test buffer takes about 320 ns to turn on.
 
