@@ -91,7 +91,7 @@ Example::
    1,9,988.2
 
 The table is written to a temporary file in the output's folder and renamed over the output
-once it is complete. A run that fails at any point leaves no partial table, and an earlier
+once it is complete. The table gets the same permissions as any new file under the user's umask. A run that fails at any point leaves no partial table, and an earlier
 table at the same path stays as it was.
 
 Command line
@@ -102,7 +102,9 @@ Command line
    python3 -m taypix.trim SCURVES.csv --target 1000 --out CODES.csv
 
 ``--target`` is in electrons (default 1000) and ``--codes`` gives the number of trim codes
-(default 16). A summary line goes to standard output and warnings go to standard error.
+(default 16). With ``--channels N`` the file must cover exactly channels 0 to N - 1 (256 for
+a 16 by 16 matrix), which catches a channel that the DAQ dropped. A summary line goes to
+standard output and warnings go to standard error.
 
 .. list-table::
    :header-rows: 1
@@ -131,6 +133,7 @@ its line number. The following are refused:
 - a code outside 0 to codes - 1
 - a point repeated (same channel, code and charge)
 - a channel that lacks a code
+- with ``--channels``, a channel missing from the file or beyond the count
 - a code with no point below 50% at its lowest charge, or none at or above 50% at its highest,
   or whose occupancy falls as the charge rises
 

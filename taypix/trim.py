@@ -181,8 +181,11 @@ def _order_warnings(channel, found):
     return [f"channel {channel}: thresholds do not rise from code {listed}"]
 
 
-def trim(rows, target=TARGET_E, codes=CODES):
-    """Trim of the points of parse_scurves; raises TrimError on a missing code or an S-curve without a 50% point."""
+def trim(rows, target=TARGET_E, codes=CODES, channels=None):
+    """Trim of the points of parse_scurves; raises TrimError on a missing code or an S-curve without a 50% point.
+
+    With channels given, the points must cover exactly channels 0 to channels - 1.
+    """
     if not math.isfinite(target):
         raise TrimError(f"the target is not finite: {target}")
     curves = {}
@@ -190,11 +193,18 @@ def trim(rows, target=TARGET_E, codes=CODES):
         curves.setdefault(channel, {}).setdefault(code, []).append((charge, injections, hits))
 
     problems = []
+    if channels is not None:
+        absent = [channel for channel in range(channels) if channel not in curves]
+        beyond = sorted(channel for channel in curves if channel >= channels)
+        if absent:
+            problems.append(f"no points for channels {_ranges(absent)}")
+        if beyond:
+            problems.append(f"channels {_ranges(beyond)} are outside 0 to {channels - 1}")
     thresholds = {}
     for channel, found in sorted(curves.items()):
         missing = [code for code in range(codes) if code not in found]
         if missing:
-            problems.append(f"channel {channel}: no points for codes {', '.join(map(str, missing))}")
+            problems.append(f"channel {channel}: no points for codes {_ranges(missing)}")
             continue
         thresholds[channel] = {}
         for code in range(codes):
@@ -205,6 +215,17 @@ def trim(rows, target=TARGET_E, codes=CODES):
     if problems:
         raise TrimError("\n".join(problems))
     return Trim(thresholds, target)
+
+
+def _ranges(numbers):
+    """'0-3, 7' for [0, 1, 2, 3, 7]."""
+    spans = []
+    for number in numbers:
+        if spans and number == spans[-1][1] + 1:
+            spans[-1][1] = number
+        else:
+            spans.append([number, number])
+    return ", ".join(f"{low}" if low == high else f"{low}-{high}" for low, high in spans)
 
 
 def measured_threshold(measure, channel, code, low_e, high_e, steps):
@@ -259,6 +280,10 @@ def _write_atomic(path, lines):
     path = Path(path)
     handle, temporary = tempfile.mkstemp(dir=path.parent, prefix=f".{path.name}.", suffix=".tmp")
     try:
+        # mkstemp makes the file private to its owner, so give it the mode of an ordinary new file
+        umask = os.umask(0)
+        os.umask(umask)
+        os.fchmod(handle, 0o666 & ~umask)
         with os.fdopen(handle, "w", encoding="utf-8", newline="") as stream:
             for line in lines:
                 stream.write(line + "\n")
@@ -302,13 +327,16 @@ def main(arguments=None):
     parser.add_argument("scurves", help="S-curve CSV: channel,code,charge_e,injections,hits")
     parser.add_argument("--target", type=float, default=TARGET_E, help="threshold to aim at, in electrons (default %(default)g)")
     parser.add_argument("--codes", type=int, default=CODES, help="number of trim codes (default %(default)d)")
+    parser.add_argument("--channels", type=int, help="number of channels the file must cover, from channel 0")
     parser.add_argument("--out", required=True, help="code table to write")
     options = parser.parse_args(arguments)
     if options.codes < 1:
         parser.error("--codes must be 1 or more")
+    if options.channels is not None and options.channels < 1:
+        parser.error("--channels must be 1 or more")
 
     try:
-        result = trim(read_scurves(options.scurves, options.codes), options.target, options.codes)
+        result = trim(read_scurves(options.scurves, options.codes), options.target, options.codes, options.channels)
         write_table(options.out, result)
     except (TrimError, OSError, UnicodeDecodeError) as error:
         print(f"trim: refused, the code table was not written:\n{error}", file=sys.stderr)

@@ -123,6 +123,14 @@ class CommandLine(unittest.TestCase):
         self.assertAlmostEqual(table[1][1], 989.4, delta=2)
         self.assertEqual(sorted(path.name for path in self.folder.iterdir()), ["codes.csv"])
 
+    def test_table_readable_like_any_new_file(self):
+        umask = os.umask(0o022)
+        try:
+            run(CASES / "trim_erf.csv", "--out", self.out)
+        finally:
+            os.umask(umask)
+        self.assertEqual(self.out.stat().st_mode & 0o777, 0o644)
+
     def test_warnings_do_not_stop_the_table(self):
         status, errors = run(CASES / "trim_reversed.csv", "--out", self.out)
         self.assertEqual(status, 0)
@@ -150,11 +158,11 @@ class Refusals(unittest.TestCase):
         self.out.write_text("# target_e=1000\nchannel,code,threshold_e\n0,1,1003.0\n")
         self.before = self.out.read_bytes()
 
-    def refused(self, text, pattern, codes=2):
+    def refused(self, text, pattern, codes=2, channels=None):
         """The command refuses text with a message matching pattern and leaves the earlier table alone."""
         source = self.folder / "scurves.csv"
         source.write_text(text)
-        status, errors = run(source, "--codes", codes, "--out", self.out)
+        status, errors = run(source, "--codes", codes, *(["--channels", channels] if channels else []), "--out", self.out)
         self.assertEqual(status, 1, errors)
         self.assertRegex(errors, pattern)
         self.assertEqual(self.out.read_bytes(), self.before)
@@ -226,6 +234,16 @@ class Refusals(unittest.TestCase):
 
     def test_missing_code(self):
         self.refused(GOOD.replace("\n".join(lines_of(2, 1)) + "\n", ""), "channel 2: no points for codes 1")
+
+    def test_missing_channel(self):
+        source = self.folder / "scurves.csv"
+        source.write_text(GOOD)
+        self.assertEqual(run(source, "--codes", 2, "--channels", 4, "--out", self.folder / "whole.csv")[0], 0)
+        (self.folder / "whole.csv").unlink()
+        without = GOOD.replace("\n".join(lines_of(1, 0) + lines_of(1, 1)) + "\n", "")
+        self.refused(without, "no points for channels 1$", codes=2, channels=4)
+        self.refused(GOOD, "channels 3 are outside 0 to 2", codes=2, channels=3)
+        self.refused(without, "no points for channels 1, 4-5", codes=2, channels=6)
 
     def test_every_problem_listed(self):
         text = GOOD.replace(lines_of(0, 0)[3], "0,0,abc,100,0").replace(lines_of(3, 1)[5], "3,1,250,100,-4")
