@@ -19,6 +19,10 @@ curves with 120 e of noise, scanned in 50 e steps, the threshold error was 13 e 
 injections a point and 4 e rms at 1000 (320 codes each, drawn with fixed seeds). We therefore
 recommend 1000 injections a point near the threshold for a dispersion measured against 40 e.
 
+A bisection finds one crossing of 50%. A curve that crosses more than once, through a glitch or
+a scan finer than its noise, is reported with the span of its crossings and the threshold that
+was taken, so it can be measured again.
+
 Every code of a channel must have its 50% point inside the scan. A curve whose occupancy falls
 as the charge rises is refused, because it means that hits and misses were swapped or that the
 charge has the wrong sign.
@@ -131,7 +135,8 @@ its line number. The following are refused:
 - a negative channel, code or hit count, or fewer than one injection
 - more hits than injections
 - a code outside 0 to codes - 1
-- a point repeated (same channel, code and charge)
+- a point repeated (same channel, code and charge), since counts from repeated scans must be
+  summed before the trim
 - a channel that lacks a code
 - with ``--channels``, a channel missing from the file or beyond the count
 - a code with no point below 50% at its lowest charge, or none at or above 50% at its highest,

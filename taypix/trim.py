@@ -153,14 +153,21 @@ def half_point(points):
     return charge_low + (0.5 - occupancy[low]) * (charge_high - charge_low) / (occupancy[high] - occupancy[low])
 
 
+def crossings(points):
+    """Charges halfway between neighbouring points, sorted by charge, on either side of 50% occupancy."""
+    ordered = sorted(points)
+    fired = [hits / injections >= 0.5 for _, injections, hits in ordered]
+    return [(ordered[index][0] + ordered[index + 1][0]) / 2 for index in range(len(ordered) - 1) if fired[index] != fired[index + 1]]
+
+
 class Trim:
     """Thresholds of every code, the chosen codes and the warnings of one trim."""
 
-    def __init__(self, thresholds, target):
+    def __init__(self, thresholds, target, warnings=()):
         self.target = target
         self.thresholds = thresholds  # {channel: {code: threshold_e}}
         self.table = {}  # {channel: (code, threshold_e)}
-        self.warnings = []
+        self.warnings = list(warnings)
         for channel, found in sorted(thresholds.items()):
             code = nearest_code(found, target)
             self.table[channel] = (code, found[code])
@@ -200,6 +207,7 @@ def trim(rows, target=TARGET_E, codes=CODES, channels=None):
             problems.append(f"no points for channels {_ranges(absent)}")
         if beyond:
             problems.append(f"channels {_ranges(beyond)} are outside 0 to {channels - 1}")
+    warnings = []
     thresholds = {}
     for channel, found in sorted(curves.items()):
         missing = [code for code in range(codes) if code not in found]
@@ -212,9 +220,14 @@ def trim(rows, target=TARGET_E, codes=CODES, channels=None):
                 thresholds[channel][code] = half_point(found[code])
             except ValueError as error:
                 problems.append(f"channel {channel} code {code}: {error}")
+                continue
+            crossed = crossings(found[code])
+            if len(crossed) > 1:
+                warnings.append(f"channel {channel} code {code}: occupancy crosses 50% {len(crossed)} times between {crossed[0]:g} and {crossed[-1]:g} e, "
+                                f"threshold taken at {thresholds[channel][code]:.1f} e")
     if problems:
         raise TrimError("\n".join(problems))
-    return Trim(thresholds, target)
+    return Trim(thresholds, target, warnings)
 
 
 def _ranges(numbers):

@@ -44,6 +44,10 @@ class HalfPoint(unittest.TestCase):
     def test_unequal_counts(self):
         self.assertAlmostEqual(trim.half_point([(0, 50, 0), (100, 200, 80), (200, 40, 32), (300, 10, 10)]), 125)
 
+    def test_crossings(self):
+        self.assertEqual(trim.crossings(self.POINTS[::-1]), [150])
+        self.assertEqual(trim.crossings([(0, 10, 0), (100, 10, 6), (200, 10, 4), (300, 10, 9)]), [50, 150, 250])
+
     def test_point_on_half(self):
         self.assertAlmostEqual(trim.half_point([(0, 100, 0), (120, 100, 50), (300, 100, 100)]), 120)
 
@@ -102,6 +106,12 @@ class FromFiles(unittest.TestCase):
         result = trimmed("trim_drawn.csv")
         self.assertThresholds(result, {0: generate.RISING[1]}, 1, 20)
         self.assertEqual(result.table[0][0], 9)
+
+    def test_glitch_reported(self):
+        text = (CASES / "trim_erf.csv").read_text().replace("\n0,3,100,100,0\n", "\n0,3,100,100,60\n")
+        result = trim.trim(trim.parse_scurves(text))
+        self.assertAlmostEqual(result.thresholds[0][3], 450, delta=2)
+        self.assertEqual(result.warnings, ["channel 0 code 3: occupancy crosses 50% 3 times between 75 and 425 e, threshold taken at 450.0 e"])
 
     def test_target(self):
         result = trimmed("trim_erf.csv", target=800)
