@@ -3,9 +3,9 @@ Trim procedure
 
 Every channel has a 4-bit trim code that shifts its threshold. The production trim measures
 the threshold of each code of each channel from an S-curve, picks the code whose threshold
-lies nearest the target (1000 e unless told otherwise) and writes a code table. The same code
-in ``taypix/trim.py`` reads S-curves recorded by a DAQ or drives a live measurement point by
-point, so the bench, the channel model and the tester share one procedure.
+lies nearest the target (1000 e unless told otherwise) and writes a code table.
+``taypix/trim.py`` reads S-curves recorded by a DAQ or drives a live measurement point by
+point, so a tester and the channel model run the same procedure.
 
 Thresholds
 ----------

@@ -1,8 +1,8 @@
 """Threshold trim of every channel from S-curves.
 
 The input is a CSV file with one row for each injected charge of each code of each channel,
-under the header line ``channel,code,charge_e,injections,hits``. Other columns may follow and
-are ignored, and lines that start with ``#`` and blank lines are skipped.
+under a header line that names ``channel,code,charge_e,injections,hits`` in any order. Other
+columns are ignored, and lines that start with ``#`` and blank lines are skipped.
 
 =============  ==========================================================
 Column         Content

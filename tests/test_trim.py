@@ -102,7 +102,7 @@ class FromFiles(unittest.TestCase):
         self.assertEqual({channel: code for channel, (code, _) in result.table.items()}, {0: 0, 1: 1, 2: 1, 3: 0})
 
     def test_drawn_scurves(self):
-        # 1000 injections a point give about 5 e rms on each threshold
+        # 1000 injections a point leave about 4 e rms on each threshold
         result = trimmed("trim_drawn.csv")
         self.assertThresholds(result, {0: generate.RISING[1]}, 1, 20)
         self.assertEqual(result.table[0][0], 9)
