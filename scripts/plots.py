@@ -1,0 +1,96 @@
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+import matplotlib
+matplotlib.use("Agg")
+import matplotlib.pyplot as plt  # noqa: E402
+import numpy  # noqa: E402
+
+ROOT = Path(__file__).resolve().parent.parent
+BUILD = ROOT / "build/plots"
+DOC = ROOT / "doc"
+SIZE = (6.4, 3.6)
+
+
+def simulate(bench, *options):
+    """Runs a bench through signoff sim at tt and returns its output folder and printed text."""
+    out = BUILD / bench
+    done = subprocess.run(["signoff", "sim", "signoff/taypix.toml", bench, "--corner", "tt", "-j", "4", "--out", str(out), *options],
+                          cwd=ROOT, capture_output=True, text=True)
+    if done.returncode != 0:
+        sys.exit(f"plots: signoff sim {bench} failed:\n{done.stdout}{done.stderr}")
+    return out, done.stdout
+
+
+# HIT SEQUENCE
+# The sequence run's own deck, saving CLK too, with a control block that writes the waveforms.
+def sequence():
+    out, _ = simulate("sequence")
+    folder = out / "spec/sequence/tt"
+    deck = (folder / "run.sp").read_text()
+    deck = re.sub(r"(?m)^\.save .*$", ".save v(clk) v(hit) v(xch.out) v(xch.comp) v(vth)", deck)
+    deck = deck.replace("\n.end", "\n.control\nrun\nwrdata waves.txt v(clk) v(xch.out) v(vth) v(xch.comp) v(hit)\n.endc\n.end", 1)
+    (folder / "plot.sp").write_text(deck)
+    environment = dict(os.environ, SPICE_USERINIT_DIR=str(out / "spice"))
+    done = subprocess.run(["ngspice", "-b", "plot.sp"], cwd=folder, capture_output=True, text=True, env=environment)
+    if done.returncode != 0 or not (folder / "waves.txt").exists():
+        sys.exit(f"plots: the waveform run failed; see {folder}")
+    data = numpy.loadtxt(folder / "waves.txt")
+    time = data[:, 0]
+    first = time[numpy.argmax(data[:, 1] > 0.9)]
+    start = first + 4 * 25e-9 - 10e-9
+    keep = (time > start) & (time < start + 5 * 25e-9 + 15e-9)
+    t = (time[keep] - start) * 1e9
+
+    figure, axes = plt.subplots(3, 1, figsize=(6.4, 4.8), sharex=True, gridspec_kw={"height_ratios": [2, 1, 1]})
+    axes[0].plot(t, data[keep, 3], label="CSA output")
+    axes[0].plot(t, data[keep, 5], "--", label="VTH")
+    axes[0].set_ylabel("V")
+    axes[0].legend(loc="lower right", fontsize=8)
+    axes[1].plot(t, data[keep, 7], color="tab:red")
+    axes[1].set_ylabel("COMP (V)")
+    axes[2].plot(t, data[keep, 1], color="grey", lw=0.8, label="CLK")
+    axes[2].plot(t, data[keep, 9], color="black", label="HIT")
+    axes[2].set_ylabel("V")
+    axes[2].legend(loc="upper right", fontsize=8)
+    axes[2].set_xlabel("time from the first crossing (ns)")
+    for k, charge in enumerate(("1500 e", "8000 e", "0", "1500 e", "0")):
+        axes[0].annotate(charge, (10 + 25 * k + 5, axes[0].get_ylim()[1]), fontsize=8, va="top")
+    figure.suptitle("Hit sequence at tt, drawn CSA (sequence bench)", fontsize=10)
+    figure.tight_layout()
+    figure.savefig(DOC / "hit_sequence.png", dpi=100)
+
+
+# ENC AGAINST DETECTOR CAPACITANCE
+def enc():
+    _, text = simulate("noise", "--at", "cdet=10f,25f,50f,75f,100f")
+    points = []
+    for line in text.splitlines():
+        found = re.match(r"noise tt cdet=([\d.]+)f[^:]*: .*\benc_e=([-\d.eE+]+)", line)
+        if found:
+            points.append((float(found[1]), float(found[2])))
+    if len(points) < 5:
+        sys.exit(f"plots: expected 5 ENC figures, found {len(points)}")
+    points.sort()
+    figure, axis = plt.subplots(figsize=SIZE)
+    axis.plot(*zip(*points), "o-")
+    axis.axhline(150, color="grey", ls="--", lw=0.8)
+    axis.text(12, 152, "limit at 50 fF", fontsize=8, color="grey")
+    axis.set_xlabel("detector capacitance (fF)")
+    axis.set_ylabel("ENC (e rms)")
+    axis.set_title("ENC at 20 nA, tt, drawn CSA (noise bench, estimate from .noise)", fontsize=10)
+    figure.tight_layout()
+    figure.savefig(DOC / "enc_cdet.png", dpi=100)
+
+
+PLOTS = {"sequence": sequence, "enc": enc}
+
+if __name__ == "__main__":
+    BUILD.mkdir(parents=True, exist_ok=True)
+    for name in sys.argv[1:] or PLOTS:
+        if name not in PLOTS:
+            sys.exit(f"plots: no plot named {name}; the plots are {', '.join(PLOTS)}")
+        PLOTS[name]()

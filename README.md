@@ -31,27 +31,27 @@ Figures from `signoff run signoff/taypix.toml` in CI's run on this tree (the tab
 channel bench simulates its extracted netlist, with the other blocks as schematics, so every
 transistor row below is on the extracted CSA. signoff/csa.toml checks the drawing (DRC clean in
 KLayout and Magic, LVS matched) and its charge gain alone. ENC on the schematic, printed by
-`make noise-schematic`, is 116.2 / 116.6 / 121.1 e at tt / ss_cold / ff_hot against 119.5 / 119.1 /
-124.6 e extracted. VTH and the trim target at each corner come from `make thresholds`. The rows of
+`make noise-schematic`, is 117.6 / 118.5 / 123.0 e at tt / ss_cold / ff_hot against 121.8 / 121.7 /
+127.4 e extracted. VTH and the trim target at each corner come from `make thresholds`. The rows of
 the model, the logic bench and the flow are not built yet, and every open item is listed in
 `signoff/pending`.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
 | 1500, 8000, 0, 1500, 0 e in consecutive crossings give hit, hit, none, hit, none (extracted core in the channel) | at least 5 | 5 | crossings | tt | 5 | 5 | met on the schematic |
-| an 8000 e pulse returns below threshold within 40 ns of arrival | at most 40 | 34.452 | ns | ss_cold | 28.969 | 34.452 | met on the schematic |
+| an 8000 e pulse returns below threshold within 40 ns of arrival | at most 40 | 34.137 | ns | ss_cold | 28.479 | 34.137 | met on the schematic |
 | 1200 e hits at the typical corner | at least 1 | 1 | hit | tt | 1 | 1 | met on the schematic |
 | 800 e does not hit at the typical corner | at most 0 | 0 | hit | tt | 0 | 0 | met on the schematic |
 | from a supply and bias ramp, the first crossings give none for 0 e, hit for 1500 e and none for 0 e | at least 3 | 3 | crossings | tt | 3 | 3 | met on the schematic |
-| ENC at 50 fF and 20 nA, from .noise at the discriminator input over the charge gain there (an estimate) | at most 150 | 124.57 | e | ff_hot cdet=50f ileak=20n | 119.06 | 124.57 | met on the schematic |
-| ENC at 50 fF and 20 nA at -20 C (stretch) | at most 100 | 119.06 | e | ss_cold cdet=50f ileak=20n temp=-20 | 102.72 | 119.06 | missed on the schematic (stretch) |
-| threshold shift as leakage goes from 0 to 20 nA | at most 60 | 18.395 | e | ff_hot | 12.752 | 18.395 | met on the schematic |
-| threshold dispersion after trim at 1000 e, fixed-seed mismatch at typical | at most 40 | 19.93 | e | tt, sigma of 40 samples | 19.93 | 19.93 | met on the schematic |
-| threshold dispersion at mid-code before trim (printed) | no limit | 203.54 | e | tt, sigma of 40 samples | 203.54 | 203.54 | measured on the schematic (stretch) |
-| phase margin of the fast loop from 10 to 100 fF, 0 and 20 nA | at least 50 | 52.812 | deg | tt cdet=10f ileak=0 | 52.812 | 72.166 | met on the schematic |
-| phase margin of the regulated-cascode loop | at least 45 | 77.075 | deg | ff_hot cdet=10f ileak=0 | 77.075 | 79.853 | met on the schematic |
-| phase margin of the slow leakage loop, 0 and 20 nA | at least 45 | 81.981 | deg | ff_hot cdet=100f ileak=20n | 81.981 | 86.998 | met on the schematic |
-| power per channel, clock running, test buffer off | at most 50 | 44.365 | uW | tt | 44.365 | 44.365 | met on the schematic |
+| ENC at 50 fF and 20 nA, from .noise at the discriminator input over the charge gain there (an estimate) | at most 150 | 127.41 | e | ff_hot cdet=50f ileak=20n | 121.69 | 127.41 | met on the schematic |
+| ENC at 50 fF and 20 nA at -20 C (stretch) | at most 100 | 121.69 | e | ss_cold cdet=50f ileak=20n temp=-20 | 104.83 | 121.69 | missed on the schematic (stretch) |
+| threshold shift as leakage goes from 0 to 20 nA | at most 60 | 11.535 | e | ss_cold | 4.25 | 11.535 | met on the schematic |
+| threshold dispersion after trim at 1000 e, fixed-seed mismatch at typical | at most 40 | 33.402 | e | tt, sigma of 40 samples | 33.402 | 33.402 | met on the schematic |
+| threshold dispersion at mid-code before trim (printed) | no limit | 224.86 | e | tt, sigma of 40 samples | 224.86 | 224.86 | measured on the schematic (stretch) |
+| phase margin of the fast loop from 10 to 100 fF, 0 and 20 nA | at least 50 | 53.137 | deg | tt cdet=10f ileak=0 | 53.137 | 72.009 | met on the schematic |
+| phase margin of the regulated-cascode loop | at least 45 | 77.212 | deg | ff_hot cdet=10f ileak=0 | 77.212 | 79.969 | met on the schematic |
+| phase margin of the slow leakage loop, 0 and 20 nA | at least 45 | 79.661 | deg | ff_hot cdet=100f ileak=20n | 79.661 | 84.693 | met on the schematic |
+| power per channel, clock running, test buffer off | at most 50 | 46.064 | uW | tt | 46.064 | 46.064 | met on the schematic |
 | real-number model against the transistors on mid-code threshold | at most 30 |  | e |  |  |  | not measured |
 | self-checking bench of the hit logic around the model, in Icarus | at most 0 |  | failures |  |  |  | not measured |
 | outputs that are unknown after reset, in Icarus | at most 0 |  | outputs |  |  |  | not measured |
@@ -61,15 +61,16 @@ the model, the logic bench and the flow are not built yet, and every open item i
 | hold slack at the slow Liberty corner with a 5% derate | at least 0 |  | ns |  |  |  | not measured |
 | setup slack at the fast Liberty corner with a 5% derate | at least 0 |  | ns |  |  |  | not measured |
 | hold slack at the fast Liberty corner with a 5% derate | at least 0 |  | ns |  |  |  | not measured |
-| firing threshold minus operating-point threshold at mid-code | at most 100 | 247.97 | e | ss_cold | 214.06 | 247.97 | missed on the schematic |
-| firing-threshold dispersion at each sample's trimmed code, same samples as the trim | at most 40 | 69.52 | e | tt, sigma of 40 samples | 69.52 | 69.52 | missed on the schematic |
-| COMP falls within 20 ns of a 1500 e charge, so the next crossing's charge makes a new edge | at most 20 | 22.48 | ns | ss_cold | 15.842 | 22.48 | missed on the schematic |
+| firing threshold minus operating-point threshold at mid-code | at most 100 | 252.03 | e | ss_cold | 207.7 | 252.03 | missed on the schematic |
+| firing-threshold dispersion at each sample's trimmed code, same samples as the trim | at most 40 | 96.579 | e | tt, sigma of 40 samples | 96.579 | 96.579 | missed on the schematic |
+| COMP falls within 20 ns of a 1500 e charge, so the next crossing's charge makes a new edge | at most 20 | 22.3 | ns | ss_cold | 15.981 | 22.3 | missed on the schematic |
+| trim range from mid-code up to code 15 (7 codes; below mid-code there are 8), mean of the trim samples, at least 3.5 times the pre-trim spread of 225 e rms | at least 790 | 819.12 | e | tt, mean of 40 samples | 819.12 | 819.12 | met on the schematic |
 | 1500 e in two consecutive crossings give hit, hit | at least 2 | 2 | crossings | tt | 2 | 2 | met on the schematic |
 | power-up with a 100 fF detector, 0 and 20 nA: none, hit, none | at least 3 | 3 | crossings | tt cdet=100f ileak=0 | 3 | 3 | met on the schematic |
-| baseline at the first counted crossing after RST_N release within 1 mV of its settled value, 50 fF and 20 nA, in every mismatch sample | at most 1 | 2.0658 | mV | tt sample 2 | 0.0975 | 2.0658 | missed on the schematic |
-| threshold shift from 0 to 20 nA of leakage in every mismatch sample | at most 60 | 20.387 | e | tt sample 1 | 8.946 | 20.387 | met on the schematic |
-| test buffer on: MON dip over the CSA output dip for 1000 e | at least 0.5 | 0.56414 | V/V | ff_hot | 0.56414 | 0.57691 | met on the schematic |
-| test buffer on: MON dip over the CSA output dip for 8000 e, unclipped | at least 0.5 | 0.6169 | V/V | ff_hot | 0.6169 | 0.62708 | met on the schematic |
+| baseline at the first counted crossing, 5 us after RST_N release, within 1 mV of its settled value, 50 fF with 0 and 20 nA, in every mismatch sample | at most 1 | 0.5721 | mV | tt cdet=50f ileak=0 sample 3 | 0.0017 | 0.5721 | met on the schematic |
+| threshold shift from 0 to 20 nA of leakage in every mismatch sample | at most 60 | 12.882 | e | tt sample 5 | 6.4 | 12.882 | met on the schematic |
+| test buffer on: MON dip over the CSA output dip for 1000 e | at least 0.5 | 0.57239 | V/V | ff_hot | 0.57239 | 0.58125 | met on the schematic |
+| test buffer on: MON dip over the CSA output dip for 8000 e, unclipped | at least 0.5 | 0.63484 | V/V | ff_hot | 0.63484 | 0.64382 | met on the schematic |
 
 ## Operation
 
@@ -81,9 +82,11 @@ leakage). A settling
 amplifier drives the leakage loop while RST_N is low. EN and BUF_EN change only while RST_N is
 low, and the test buffer takes about 320 ns to turn on.
 
-Known weaknesses are listed in `signoff/pending`: the firing threshold sits 214 to 248 e above
-the operating-point threshold, so the firing dispersion after trim (69.5 e) is wider than the
-operating-point figure (19.9 e), and at ss_cold COMP falls 22.5 ns after 1500 e.
+Known weaknesses are listed in `signoff/pending`, each with three recorded attempts in
+`doc/attempts`: the firing threshold sits 208 to 252 e above the operating-point threshold, so
+the firing dispersion at the code an operating-point trim picks (96.6 e) is wider than the
+operating-point figure (33.4 e), and at ss_cold COMP falls 22.3 ns after 1500 e. The production
+trim (`doc/trim_procedure.rst`) works on firing thresholds from S-curves instead.
 
 ## Running it
 
@@ -101,8 +104,8 @@ run` on every configuration in `signoff/`, and the pending list):
 
     make test
 
-The sequence deck takes about 2 minutes of one core at a corner, and `make test` about 16 minutes
-on 8 cores (115 CPU minutes).
+The sequence deck takes about 3 minutes of one core at a corner, and `make test` about 29 minutes
+on 8 cores shared with other work (about 20 minutes on a quiet machine).
 
 `make thresholds` tunes VTH at each corner so that the nominal channel fires at 1000 e at
 mid-code and writes `benches/thresholds.spice`. `make review` runs the cases that CI leaves
