@@ -105,7 +105,7 @@ run` on every configuration in `signoff/`, and the pending list):
     make test
 
 The sequence deck takes about 3 minutes of one core at a corner, and `make test` about 29 minutes
-on 8 cores shared with other work (about 20 minutes on a quiet machine).
+on 8 cores shared with other work (the benches alone took 19 minutes in an earlier run with less load).
 
 `make thresholds` tunes VTH at each corner so that the nominal channel fires at 1000 e at
 mid-code and writes `benches/thresholds.spice`. `make review` runs the cases that CI leaves
