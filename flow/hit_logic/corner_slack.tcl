@@ -14,5 +14,4 @@ foreach corner {slow fast} {
             -format full_clock_expanded -fields {slew cap} >> $::env(REPORTS_DIR)/6_corner_${corner}_${delay}.rpt
     }
 }
-report_checks -unconstrained -group_path_count 5 >> $::env(REPORTS_DIR)/6_unconstrained.rpt
 check_setup -verbose >> $::env(REPORTS_DIR)/6_check_setup.rpt
