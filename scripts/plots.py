@@ -18,7 +18,7 @@ SIZE = (6.4, 3.6)
 def simulate(bench, *options):
     """Runs a bench through signoff sim at tt and returns its output folder and printed text."""
     out = BUILD / bench
-    done = subprocess.run(["signoff", "sim", "signoff/taypix.toml", bench, "--corner", "tt", "-j", "4", "--out", str(out), *options],
+    done = subprocess.run(["signoff", "sim", "signoff/taypix.toml", bench, "--corner", "tt", "-j", "3", "--out", str(out), *options],
                           cwd=ROOT, capture_output=True, text=True)
     if done.returncode != 0:
         sys.exit(f"plots: signoff sim {bench} failed:\n{done.stdout}{done.stderr}")
