@@ -5,7 +5,7 @@ CROSSINGS := ss_hot ff_low_hot ff_low_cold ss_passives_low ff_passives_high
 CROSSING_BENCHES := sequence noise stability leakage preamp_block comparator_block test_buffer_block hit_logic_block
 export TMPDIR ?= /tmp
 
-.PHONY: all sequence test unit signoff noise-schematic pending hit_logic check-generated thresholds review trim-ends mode-change crossings gds clean
+.PHONY: all sequence test unit signoff noise-schematic pending hit_logic check-generated thresholds review trim-ends mode-change crossings gds plots clean
 
 all: check-generated
 
@@ -44,6 +44,12 @@ thresholds:
 
 gds:
 	python3 layout/csa.py build/gds/csa.gds
+
+# DATASHEET PLOTS
+# Needs matplotlib (python3 -m pip install matplotlib). The PNGs in doc/ are committed.
+plots: gds
+	python3 scripts/plots.py
+	klayout -zz -r layout/csa_png.py -rd gds=build/gds/csa.gds -rd png=doc/csa_layout.png
 
 # RUNS OUTSIDE CI
 review: trim-ends mode-change crossings

@@ -20,7 +20,9 @@ def simulate(bench, *options):
     out = BUILD / bench
     done = subprocess.run(["signoff", "sim", "signoff/taypix.toml", bench, "--corner", "tt", "-j", "3", "--out", str(out), *options],
                           cwd=ROOT, capture_output=True, text=True)
-    if done.returncode != 0:
+    # A row missed away from its own conditions (ENC at 100 fF) also exits 1, so only a run
+    # that printed no verdict line counts as failed.
+    if done.returncode != 0 and "Not a sign-off." not in done.stdout:
         sys.exit(f"plots: signoff sim {bench} failed:\n{done.stdout}{done.stderr}")
     return out, done.stdout
 
@@ -56,7 +58,7 @@ def sequence():
     axes[2].plot(t, data[keep, 9], color="black", label="HIT")
     axes[2].set_ylabel("V")
     axes[2].legend(loc="upper right", fontsize=8)
-    axes[2].set_xlabel("time from the first crossing (ns)")
+    axes[2].set_xlabel("time (ns), crossings begin at the CLK rising edges")
     for k, charge in enumerate(("1500 e", "8000 e", "0", "1500 e", "0")):
         axes[0].annotate(charge, (10 + 25 * k + 5, axes[0].get_ylim()[1]), fontsize=8, va="top")
     figure.suptitle("Hit sequence at tt, drawn CSA (sequence bench)", fontsize=10)
@@ -69,7 +71,7 @@ def enc():
     _, text = simulate("noise", "--at", "cdet=10f,25f,50f,75f,100f")
     points = []
     for line in text.splitlines():
-        found = re.match(r"noise tt cdet=([\d.]+)f[^:]*: .*\benc_e=([-\d.eE+]+)", line)
+        found = re.match(r"noise tt cdet=([\d.]+)f ileak=20n: .*\benc_e=([-\d.eE+]+)", line)
         if found:
             points.append((float(found[1]), float(found[2])))
     if len(points) < 5:

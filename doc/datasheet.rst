@@ -1,0 +1,284 @@
+taypix front-end channel
+========================
+
+taypix is one front-end channel of a hybrid-pixel readout chip for particle tracking, built as a
+SKY130 hard macro. A regulated-cascode charge-sensitive amplifier (CSA) with Krummenacher
+feedback integrates the detector's charge, and a weak-inversion pair discharges its feedback
+capacitor at a near-constant current. A slow second loop sinks the detector's leakage. A
+differential preamplifier and a continuous-time two-stage comparator compare the CSA output with
+a global threshold, and two ping-pong latches turn the comparator's rising edge into a hit bit
+for the 25 ns crossing in which the charge arrived. A 4-bit binary-weighted current DAC trims
+each channel's threshold, and the production trim procedure sets its code from S-curves. A test
+buffer brings the CSA output to a monitor line.
+
+The main figure is a threshold dispersion of 40 e rms after trim at 1000 e.
+
+Pins
+----
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pin
+     - Kind
+     - Function
+   * - VDD, VSS
+     - supply
+     - 1.71 to 1.89 V
+   * - IN
+     - analog
+     - detector bump, about 0.4 V DC
+   * - CLK
+     - digital
+     - 40 MHz crossing clock; HIT changes on its rising edge
+   * - RST_N
+     - digital, active low
+     - resets the hit logic and puts the leakage loop in its settling mode
+   * - EN
+     - digital, static
+     - 1 enables the channel; 0 grounds IN, holds the leakage loop's integrator and HIT low
+   * - T0 to T3
+     - digital, static
+     - trim code, 8 is mid-code, a higher code raises the threshold
+   * - INJ
+     - digital
+     - a rising edge injects C_inj (VCAL_HI - VCAL_LO) into IN
+   * - VCAL_HI, VCAL_LO
+     - analog
+     - injection levels, 0.2 to 1.2 V
+   * - VTH
+     - analog
+     - global threshold, below the baseline, tuned per corner
+   * - VREF
+     - analog
+     - CSA output baseline, about 0.6 V
+   * - VB_LOAD to VB_BUF
+     - analog
+     - gate voltages from the column's references, one line per bias current
+   * - HIT
+     - digital
+     - hit bit of the crossing that ended at the last CLK edge
+   * - BUF_EN
+     - digital, static
+     - test buffer on
+   * - MON
+     - analog
+     - test buffer output onto the column's monitor line
+
+Operating conditions
+--------------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Quantity
+     - Range
+   * - Supply
+     - 1.71 to 1.89 V
+   * - Temperature
+     - -20 to 70 C
+   * - Detector capacitance
+     - 10 to 100 fF, 50 fF nominal
+   * - Detector leakage
+     - 0 to 20 nA
+   * - CLK
+     - 40 MHz, charge arriving about 5 ns after a rising edge
+
+The column supplies each bias as a reference current into a diode of the channel's mirror
+device. The channel was designed and verified with these references:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Line
+     - Reference
+     - Line
+     - Reference
+   * - VB_LOAD
+     - 7 uA
+     - VB_SLOW
+     - 15 nA
+   * - VB_BOOST
+     - 1 uA
+     - VB_STAND
+     - 30 nA
+   * - VB_SF
+     - 1.2 uA
+     - VB_PRE
+     - 4 uA
+   * - VB_KN, VB_KP
+     - 60 nA each
+     - VB_DAC
+     - 105 nA
+   * - VB_COMP
+     - 1 uA
+     - VB_BUF
+     - 4 uA
+
+Operation
+---------
+
+Power-up and reset
+   RST_N must stay low for at least 4 us once the supplies and the column's biases are stable,
+   because the leakage loop's amplifier has to bias its own mirror first. While RST_N is low a
+   settling amplifier drives the leakage loop's integrator. At the release the slow amplifier
+   takes over with its own offset, and the baseline settles within 1 mV by 5 us in every
+   mismatch sample, with or without leakage. The first valid crossing starts 5 us after RST_N
+   rises.
+
+Hits
+   Charge arriving in a crossing is reported as HIT = 1 from the CLK edge that ends that
+   crossing to the next edge. A comparator that stays high across an edge sets nothing new, so
+   a charge that keeps the comparator high into the next crossing is not counted twice.
+
+Mode changes
+   EN and BUF_EN change only while RST_N is low. The test buffer takes about 320 ns to turn on.
+
+Threshold and trim
+   VTH is set so that a nominal channel at mid-code fires at 1000 e. One code step moves the
+   threshold by about 118 e at tt, and the DAC's range spans 3.5 times the pre-trim spread above
+   mid-code and more below it. The trim code of each channel comes from the production procedure
+   in ``doc/trim_procedure.rst``, which finds each code's 50% point from S-curves of injected
+   charge and picks the code nearest the target.
+
+Operating notes
+   - Four 8000 e charges in consecutive crossings raise the threshold by about 160 e for about
+     a microsecond, while the leakage loop recovers.
+   - At ss_cold the comparator falls 22.3 ns after a 1500 e charge, so a second 1500 e charge
+     in the next crossing still gives a hit, but with little time to spare.
+   - At ff_hot the comparator draws about 14 uA instead of 3.8 uA while its output is high with a
+     small overdrive.
+   - The firing threshold lies 208 to 252 e above the operating-point threshold, and this gap
+     varies from channel to channel. A trim made on operating points would leave 96.6 e rms of
+     firing dispersion, so the production trim works on firing thresholds.
+
+Results
+-------
+
+Transistor figures come from the CI run of the tree at commit 4a5d0da, ``signoff run
+signoff/taypix.toml``, at tt (1.8 V, 27 C), ss_cold (1.71 V, -20 C, high R and C) and ff_hot
+(1.89 V, 70 C, low R and C). Every channel bench simulates the drawn CSA extracted (capacitance
+only) inside the channel; the other blocks are schematics with estimated wire loads. "Schematic"
+marks figures with the CSA as a schematic too. ENC is an estimate from .noise, because ngspice has
+no periodic noise analysis.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Limit
+     - Worst
+     - Corner
+     - Source
+   * - Hit sequence 1500, 8000, 0, 1500, 0 e
+     - 5 of 5
+     - 5
+     - all
+     - extracted CSA
+   * - 8000 e back below threshold after
+     - 40 ns
+     - 34.1 ns
+     - ss_cold
+     - extracted CSA
+   * - 1200 e hits, 800 e does not
+     - both
+     - both
+     - tt
+     - extracted CSA
+   * - ENC, 50 fF, 20 nA
+     - 150 e
+     - 127.4 e (123.0 e)
+     - ff_hot
+     - extracted CSA (schematic)
+   * - ENC at -20 C (stretch)
+     - 100 e
+     - 121.7 e
+     - ss_cold
+     - extracted CSA
+   * - Threshold shift, 0 to 20 nA
+     - 60 e
+     - 11.5 e, 12.9 e in 10 samples
+     - ss_cold, tt
+     - extracted CSA
+   * - Dispersion after trim, operating points
+     - 40 e
+     - 33.4 e
+     - tt, 40 samples
+     - extracted CSA
+   * - Dispersion before trim
+     - printed
+     - 224.9 e
+     - tt, 40 samples
+     - extracted CSA
+   * - Fast-loop phase margin, 10 to 100 fF
+     - 50 deg
+     - 53.1 deg
+     - tt, 10 fF
+     - extracted CSA
+   * - Regulated-cascode phase margin
+     - 45 deg
+     - 77.2 deg
+     - ff_hot
+     - extracted CSA
+   * - Slow-loop phase margin
+     - 45 deg
+     - 79.7 deg
+     - ff_hot, 100 fF
+     - extracted CSA
+   * - Power, clock running, buffer off
+     - 50 uW
+     - 46.1 uW
+     - tt
+     - extracted CSA
+   * - Baseline 5 us after release
+     - 1 mV
+     - 0.57 mV
+     - tt, 10 samples, 0 nA
+     - extracted CSA
+   * - 1500 e in two crossings
+     - hit, hit
+     - hit, hit
+     - all
+     - extracted CSA
+   * - COMP low after 1500 e
+     - 20 ns
+     - 22.3 ns (out of reach)
+     - ss_cold
+     - extracted CSA
+   * - Firing minus operating-point threshold
+     - 100 e
+     - 252 e (out of reach)
+     - ss_cold
+     - extracted CSA
+   * - Monitor gain, 1000 e and 8000 e
+     - 0.5
+     - 0.57, 0.63
+     - ff_hot
+     - extracted CSA
+   * - CSA charge gain into 50 fF, alone
+     - 14 to 36 uV/e
+     - 21.8 to 33.8 uV/e
+     - ss_cold to ff_hot
+     - extracted CSA (signoff/csa.toml)
+
+The CSA is drawn by ``layout/csa.py`` (3067 um2), DRC clean in KLayout and Magic and LVS matched
+in netgen (``signoff run signoff/csa.toml``, SIGNOFF PASS).
+
+Plots
+-----
+
+The plots are drawn by ``scripts/plots.py`` (``make plots``) and the layout view by
+``layout/csa_png.py``.
+
+.. figure:: hit_sequence.png
+
+   Hit sequence at tt on the drawn CSA (sequence bench).
+
+.. figure:: enc_cdet.png
+
+   ENC against detector capacitance at tt and 20 nA, drawn CSA (noise bench, an estimate): 93,
+   104, 122, 140 and 159 e at 10, 25, 50, 75 and 100 fF. The 150 e limit applies at 50 fF.
+
+.. figure:: csa_layout.png
+
+   The drawn CSA: n row below, p row above, the met2 channel between them, C_I at the left.
