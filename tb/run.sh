@@ -11,10 +11,14 @@ if [ ! -f "$model" ]; then
     exit 1
 fi
 
+# PARAMETERS
+# The model's parameters at tt, from make logic-params.
+cp "$root/model/params_logic.svh" "$work/params.svh"
+
 # The bench comes first so that its timescale also covers the RTL, which has none.
 status=0
 for bench in hit_logic_tb hit_logic_reset_tb; do
-    iverilog -g2012 -Wall -Wno-timescale -o "$work/$bench.vvp" \
+    iverilog -g2012 -Wall -Wno-timescale -I "$work" -o "$work/$bench.vvp" \
         "$root/tb/$bench.sv" "$model" "$root/rtl/hit_logic.sv"
     vvp -n "$work/$bench.vvp" > "$work/$bench.log" || status=1
     grep -E "^FAIL" "$work/$bench.log" >&2 || true
