@@ -148,6 +148,9 @@ Operating notes
      in the next crossing still gives a hit, but with little time to spare.
    - At ff_hot the comparator draws about 14 uA instead of 3.8 uA while its output is high with a
      small overdrive.
+   - For a nominal channel the lowest codes put the threshold below the baseline (code 0 at tt,
+     codes 0 to 2 at ss_cold), so the channel fires at rest there. Only channels whose own offset
+     needs them are trimmed to those codes.
    - The firing threshold lies 208 to 252 e above the operating-point threshold, and this gap
      varies from channel to channel. A trim made on operating points would leave 96.6 e rms of
      firing dispersion, so the production trim works on firing thresholds.
@@ -261,8 +264,47 @@ no periodic noise analysis.
      - ss_cold to ff_hot
      - extracted CSA (signoff/csa.toml)
 
+Model and logic
+~~~~~~~~~~~~~~~
+
+``model/channel_model.sv`` is a real-number model of the channel for Icarus: the CSA pulse with
+its dead time and its exponential or constant-current return, the preamp pole, a comparator that
+fires once its overdrive has integrated to a fixed area, the trim DAC's LSB, a per-pixel offset,
+noise from the ENC and the leakage shift. It drives ``rtl/hit_logic.sv``. The ``model`` bench
+takes every parameter from block simulations at the corner and compares the model's mid-code
+firing threshold with the transistor channel's:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Limit
+     - tt
+     - ss_cold
+     - ff_hot
+   * - Model minus transistors, mid-code threshold
+     - 30 e
+     - -4.4 e
+     - 23.1 e
+     - -25.7 e
+   * - Trim DAC, largest step error
+     - 0.5 LSB
+     - 0.03
+     - 0.04
+     - 0.03
+
+These come from ``signoff sim signoff/taypix.toml model`` runs at each corner on the drawn CSA.
+The model's time over threshold is about 50 ns at 8000 e against about 31 ns on the transistors,
+so it is not used for timing beyond the threshold.
+
+The hit logic's Icarus bench around the model (``tb/``) gives 0 failures, including comparator
+edges 50 ps before and 200 ps after CLK, and no unknown output after reset. The kit's stock
+OpenROAD flow (``scripts/flow.sh``, sky130hd, slow and fast Liberty corners with a 5% derate)
+routes it with no violation and no antenna violation, with setup slack 0.25 / 1.12 ns and hold
+slack 0.87 / 0.21 ns at the slow / fast corner (CI run).
+
 The CSA is drawn by ``layout/csa.py`` (3067 um2), DRC clean in KLayout and Magic and LVS matched
-in netgen (``signoff run signoff/csa.toml``, SIGNOFF PASS).
+in netgen (``signoff run signoff/csa.toml --release``, SIGNOFF PASS).
 
 Plots
 -----

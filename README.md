@@ -32,9 +32,15 @@ channel bench simulates its extracted netlist, with the other blocks as schemati
 transistor row below is on the extracted CSA. signoff/csa.toml checks the drawing (DRC clean in
 KLayout and Magic, LVS matched) and its charge gain alone. ENC on the schematic, printed by
 `make noise-schematic`, is 117.6 / 118.5 / 123.0 e at tt / ss_cold / ff_hot against 121.8 / 121.7 /
-127.4 e extracted. VTH and the trim target at each corner come from `make thresholds`. The rows of
-the model, the logic bench and the flow are not built yet, and every open item is listed in
-`signoff/pending`.
+127.4 e extracted. VTH and the trim target at each corner come from `make thresholds`. The table below
+is from the run before the model, the logic bench and the flow joined; their figures are in the
+datasheet. Every open item is listed in `signoff/pending`.
+
+The datasheet is `doc/datasheet.rst`. The production trim procedure is `taypix/trim.py`
+(`doc/trim_procedure.rst`). The real-number model of the channel is `model/channel_model.sv`,
+checked against the transistors by the `model` bench, and the hit logic's Icarus bench is in
+`tb/`. `scripts/flow.sh` runs the kit's stock OpenROAD flow on the hit logic. Design failures
+met on the way are in `doc/failures.rst`, and the design review in `doc/design_review.rst`.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
