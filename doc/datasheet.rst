@@ -293,7 +293,8 @@ firing threshold with the transistor channel's:
      - 0.04
      - 0.03
 
-These come from ``signoff sim signoff/taypix.toml model`` runs at each corner on the drawn CSA.
+These come from CI's run of the tree at commit b0938dc (``signoff run signoff/taypix.toml``), on
+the drawn CSA.
 The model's time over threshold is about 50 ns at 8000 e against about 31 ns on the transistors,
 so it is not used for timing beyond the threshold.
 

@@ -32,9 +32,7 @@ channel bench simulates its extracted netlist, with the other blocks as schemati
 transistor row below is on the extracted CSA. signoff/csa.toml checks the drawing (DRC clean in
 KLayout and Magic, LVS matched) and its charge gain alone. ENC on the schematic, printed by
 `make noise-schematic`, is 117.6 / 118.5 / 123.0 e at tt / ss_cold / ff_hot against 121.8 / 121.7 /
-127.4 e extracted. VTH and the trim target at each corner come from `make thresholds`. The table below
-is from the run before the model, the logic bench and the flow joined; their figures are in the
-datasheet. Every open item is listed in `signoff/pending`.
+127.4 e extracted. VTH and the trim target at each corner come from `make thresholds`. Every open item is listed in `signoff/pending`.
 
 The datasheet is `doc/datasheet.rst`. The production trim procedure is `taypix/trim.py`
 (`doc/trim_procedure.rst`). The real-number model of the channel is `model/channel_model.sv`,
@@ -58,15 +56,15 @@ met on the way are in `doc/failures.rst`, and the design review in `doc/design_r
 | phase margin of the regulated-cascode loop | at least 45 | 77.212 | deg | ff_hot cdet=10f ileak=0 | 77.212 | 79.969 | met on the schematic |
 | phase margin of the slow leakage loop, 0 and 20 nA | at least 45 | 79.661 | deg | ff_hot cdet=100f ileak=20n | 79.661 | 84.693 | met on the schematic |
 | power per channel, clock running, test buffer off | at most 50 | 46.064 | uW | tt | 46.064 | 46.064 | met on the schematic |
-| real-number model against the transistors on mid-code threshold | at most 30 |  | e |  |  |  | not measured |
-| self-checking bench of the hit logic around the model, in Icarus | at most 0 |  | failures |  |  |  | not measured |
-| outputs that are unknown after reset, in Icarus | at most 0 |  | outputs |  |  |  | not measured |
-| violations after detailed routing in the kit's stock flow | at most 0 |  | violations |  |  |  | not measured |
-| antenna violations after routing | at most 0 |  | violations |  |  |  | not measured |
-| setup slack at the slow Liberty corner with a 5% derate | at least 0 |  | ns |  |  |  | not measured |
-| hold slack at the slow Liberty corner with a 5% derate | at least 0 |  | ns |  |  |  | not measured |
-| setup slack at the fast Liberty corner with a 5% derate | at least 0 |  | ns |  |  |  | not measured |
-| hold slack at the fast Liberty corner with a 5% derate | at least 0 |  | ns |  |  |  | not measured |
+| real-number model against the transistors on mid-code threshold | at most 30 | 23.11 | e | ss_cold | -25.66 | 23.11 | met on the schematic |
+| self-checking bench of the hit logic around the model, in Icarus | at most 0 | 0 | failures | tt | 0 | 0 | met |
+| outputs that are unknown after reset, in Icarus | at most 0 | 0 | outputs | tt | 0 | 0 | met |
+| violations after detailed routing in the kit's stock flow | at most 0 | 0 | violations | tt | 0 | 0 | met |
+| antenna violations after routing | at most 0 | 0 | violations | tt | 0 | 0 | met |
+| setup slack at the slow Liberty corner with a 5% derate | at least 0 | 0.2537 | ns | tt | 0.2537 | 0.2537 | met |
+| hold slack at the slow Liberty corner with a 5% derate | at least 0 | 0.8683 | ns | tt | 0.8683 | 0.8683 | met |
+| setup slack at the fast Liberty corner with a 5% derate | at least 0 | 1.1204 | ns | tt | 1.1204 | 1.1204 | met |
+| hold slack at the fast Liberty corner with a 5% derate | at least 0 | 0.2104 | ns | tt | 0.2104 | 0.2104 | met |
 | firing threshold minus operating-point threshold at mid-code | at most 100 | 252.03 | e | ss_cold | 207.7 | 252.03 | missed on the schematic |
 | firing-threshold dispersion at each sample's trimmed code, same samples as the trim | at most 40 | 96.579 | e | tt, sigma of 40 samples | 96.579 | 96.579 | missed on the schematic |
 | COMP falls within 20 ns of a 1500 e charge, so the next crossing's charge makes a new edge | at most 20 | 22.3 | ns | ss_cold | 15.981 | 22.3 | missed on the schematic |
@@ -77,6 +75,7 @@ met on the way are in `doc/failures.rst`, and the design review in `doc/design_r
 | threshold shift from 0 to 20 nA of leakage in every mismatch sample | at most 60 | 12.882 | e | tt sample 5 | 6.4 | 12.882 | met on the schematic |
 | test buffer on: MON dip over the CSA output dip for 1000 e | at least 0.5 | 0.57239 | V/V | ff_hot | 0.57239 | 0.58125 | met on the schematic |
 | test buffer on: MON dip over the CSA output dip for 8000 e, unclipped | at least 0.5 | 0.63484 | V/V | ff_hot | 0.63484 | 0.64382 | met on the schematic |
+| largest step of the trim DAC's threshold between adjacent codes, less one end-point LSB, from the discriminator block | at most 0.5 | 0.0417 | LSB | ss_cold | 0.0264 | 0.0417 | met on the schematic |
 
 ## Operation
 
@@ -110,8 +109,8 @@ run` on every configuration in `signoff/`, and the pending list):
 
     make test
 
-The sequence deck takes about 3 minutes of one core at a corner, and `make test` about 29 minutes
-on 8 cores shared with other work (the benches alone took 19 minutes in an earlier run with less load).
+The sequence deck takes about 3 minutes of one core at a corner, and `make test` about 27 minutes
+on 8 cores (CI's run of this tree, with the model, the flow and the logic bench).
 
 `make thresholds` tunes VTH at each corner so that the nominal channel fires at 1000 e at
 mid-code and writes `benches/thresholds.spice`. `make review` runs the cases that CI leaves
