@@ -158,7 +158,7 @@ Operating notes
 Results
 -------
 
-Transistor figures come from the CI run of the tree at commit 4a5d0da, ``signoff run
+Transistor figures come from CI's runs of the tree at commits 4a5d0da and b0938dc (equal figures), ``signoff run
 signoff/taypix.toml``, at tt (1.8 V, 27 C), ss_cold (1.71 V, -20 C, high R and C) and ff_hot
 (1.89 V, 70 C, low R and C). Every channel bench simulates the drawn CSA extracted (capacitance
 only) inside the channel; the other blocks are schematics with estimated wire loads. "Schematic"
