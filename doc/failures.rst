@@ -222,6 +222,36 @@ Clock power near zero
   An ideal source gets the pin's charge back on the falling edge. The bench counts the
   rising-edge charge only, as a real driver draws it.
 
+Setup miss on the latch-to-HIT path in the flow
+  At the slow Liberty corner the path from a latch through the output mux to HIT missed its
+  1.5 ns bound by 0.04 ns, because abc chose a mux2_4 that the resizer could not change. With
+  ABC_AREA the mux is built from NAND gates and the slack is +0.25 ns.
+
+Reset and enable timed against COMP
+  The first constraints put the CLK-to-COMP bound on EN and RST_N as well (-3.67 ns). Both
+  change only under reset, so they are false paths to COMP, with the reason in the SDC.
+
+Injections lost in the RTL bench
+  COMP rose about 90 ns early, because a fork inside an automatic task read a freed frame in
+  Icarus. The calls now run in time order, and the model forks on a static copy of the charge.
+
+Model and trim procedure
+------------------------
+
+Model bench too slow under the kit's start-up settings
+  A DC sweep of the discriminator took 60 s instead of 3 s with ngbehavior=hsa, and each reset
+  reloaded the kit, so the bench timed out. The block decks run without that setting and set
+  the trim code with alter; the channel runs keep signoff's settings.
+
+Pulse shape fitted to the peak
+  A double exponential fitted to the peak time collapsed to equal rise and decay, because the
+  pulse has a dead time and a flat top. A least-squares fit above 40% of the peak, with a dead
+  time, leaves 3 to 5% of the peak.
+
+Code table readable only by its owner
+  The table was written through a private temporary file, and the rename kept mode 600. The
+  mode now follows the umask before the rename.
+
 Test buffer
 -----------
 
