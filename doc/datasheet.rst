@@ -305,7 +305,8 @@ routes it with no violation and no antenna violation, with setup slack 0.25 / 1.
 slack 0.87 / 0.21 ns at the slow / fast corner (CI run).
 
 The CSA is drawn by ``layout/csa.py`` (3067 um2), DRC clean in KLayout and Magic and LVS matched
-in netgen (``signoff run signoff/csa.toml --release``, SIGNOFF PASS).
+in netgen (``signoff run signoff/csa.toml --release``, SIGNOFF PASS). ``signoff run
+signoff/taypix.toml --release`` gives SIGNOFF OPEN, with only the three rows out of reach open.
 
 Plots
 -----
