@@ -23,9 +23,8 @@ A bisection finds one crossing of 50%. A curve that crosses more than once, thro
 a scan finer than its noise, is reported with the span of its crossings and the threshold that
 was taken, so it can be measured again.
 
-Every code of a channel must have its 50% point inside the scan. A curve whose occupancy falls
-as the charge rises is refused, because it means that hits and misses were swapped or that the
-charge has the wrong sign.
+A curve whose occupancy falls as the charge rises is refused, because it means that hits and
+misses were swapped or that the charge has the wrong sign.
 
 Choice of code
 --------------
@@ -36,6 +35,25 @@ whose bits are swapped, still gets the code that lands nearest the target, becau
 is measured. Such channels are reported as warnings, and so are channels whose whole range
 misses the target, where the chosen code sits at the end of the range. Warnings do not stop the
 table.
+
+Codes outside the scan
+----------------------
+
+At the ends of the trim range some codes have no 50% point inside the scan. A low code of a
+low-offset pixel can put the threshold below the baseline, and its comparator then sits high
+at rest and gives no hit at any charge. A noisy code gives hits at every charge, and a high
+code of a high-offset pixel can lie above the top of the scan. We call a code outside the scan
+when its occupancy is at or above 50% at every recorded charge, or below 50% at every charge.
+Its threshold is unknown. We only know the least distance it could have from the target:
+
+- at or above 50% from the lowest charge L: target - L if the target is above L, else 0
+- below 50% up to the highest charge H: H - target if the target is below H, else 0
+
+A code outside the scan is never chosen. The channel is trimmed from its other codes only when
+the chosen code is nearer the target than the least distance of every code outside the scan.
+Otherwise the channel is refused with its codes outside the scan named, and so is a channel in
+which every code is outside. A trimmed channel with codes outside the scan gets a warning that
+names them and the occupancy that was seen. Its thresholds hold only the codes that have one.
 
 Input
 -----
@@ -139,8 +157,9 @@ its line number. The following are refused:
   summed before the trim
 - a channel that lacks a code
 - with ``--channels``, a channel missing from the file or beyond the count
-- a code with no point below 50% at its lowest charge, or none at or above 50% at its highest,
-  or whose occupancy falls as the charge rises
+- a code whose occupancy falls as the charge rises, or that has a single charge
+- a channel whose codes outside the scan could lie nearer the target than the chosen code, or
+  whose every code is outside the scan
 
 Live measurement
 ----------------
@@ -148,11 +167,13 @@ Live measurement
 ``trim_live(measure, channels)`` runs the same procedure against a DAQ or the channel model.
 ``measure(channel, code, charge_e)`` injects at one charge and returns ``(injections, hits)``.
 For each code the bisection measures both ends of the range (0 to 3000 e by default), then a
-fixed number of midpoints (12 by default), which leaves a bracket of 0.7 e. Each code therefore
-takes exactly steps + 2 measurements. A range that does not bracket the 50% point, or counts
-that do not make sense, stop the run with an error. The points measured are returned in the
-input format, and ``write_scurves`` stores them, so a live run can be trimmed again from its
-log with the same result.
+fixed number of midpoints (12 by default), which leaves a bracket of 0.7 e. Each code with a
+50% point in the range therefore takes exactly steps + 2 measurements. A code whose two ends
+are both at or above 50%, or both below, is outside the scan. It is measured at its ends only,
+and its channel is trimmed or refused by the rule for codes outside the scan. Occupancy that
+falls from the low end to the high end, or counts that do not make sense, stop the run with an
+error. The points measured are returned in the input format, and ``write_scurves`` stores them,
+so a live run can be trimmed again from its log with the same result.
 
 Checks
 ------
@@ -160,5 +181,7 @@ Checks
 ``tests/test_trim.py`` runs the procedure on error-function S-curves with known thresholds,
 written by ``tests/cases/trim_generate.py``. The cases cover rounded and randomly drawn hits,
 a charge gain off by 2, a reversed and a partly swapped code order, and two codes unequally far
-from the target in both orders. Refused data, failures while the table is written and the live
-bisection against a model of the channel are tested too.
+from the target in both orders. Codes outside the scan are covered far from the target and
+10 e either side of their least distance, in both orders and at both ends of the scan. Refused
+data, failures while the table is written and the live bisection against a model of the
+channel are tested too.

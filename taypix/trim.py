@@ -20,6 +20,12 @@ above it, and the threshold is interpolated on the straight line between the two
 The code whose threshold lies nearest the target is chosen, the lower code on a tie, whether
 the thresholds rise or fall with the code.
 
+A code whose occupancy is at or above 50% at every recorded charge, or below 50% at every
+charge, is outside the scan. It has no threshold and is never chosen. The end of its scan
+gives the least distance it could have from the target, and its channel is trimmed only when
+the chosen code is nearer the target than that for every such code. Otherwise the channel is
+refused.
+
 The code table is a CSV file of one row per channel under ``channel,code,threshold_e``,
 after a first line ``# target_e=<target>``. It is written to a temporary file beside the
 output and renamed over it, so a failed run leaves any earlier table whole.
@@ -33,6 +39,7 @@ import os
 import sys
 import tempfile
 from pathlib import Path
+from typing import NamedTuple
 
 from taypix.codes import nearest_code
 
@@ -153,6 +160,33 @@ def half_point(points):
     return charge_low + (0.5 - occupancy[low]) * (charge_high - charge_low) / (occupancy[high] - occupancy[low])
 
 
+class Outside(NamedTuple):
+    """A code without a 50% point in its scan."""
+
+    fired: bool  # at or above 50% at every charge, else below at every charge
+    charge: float  # lowest charge if fired, else highest
+
+    def least_distance(self, target):
+        """The least distance from the target that the code's threshold could have."""
+        return max(target - self.charge, 0.0) if self.fired else max(self.charge - target, 0.0)
+
+    def __str__(self):
+        if self.fired:
+            return f"occupancy at or above 50% at every charge from {self.charge:g} e"
+        return f"occupancy below 50% at every charge up to {self.charge:g} e"
+
+
+def outside_scan(points):
+    """Outside of [(charge_e, injections, hits)] on one side of 50% at every charge; None for any other curve or a single charge."""
+    ordered = sorted(points)
+    fired = {hits / injections >= 0.5 for _, injections, hits in ordered}
+    if len(ordered) < 2 or len(fired) > 1:
+        return None
+    if fired.pop():
+        return Outside(True, ordered[0][0])
+    return Outside(False, ordered[-1][0])
+
+
 def crossings(points):
     """Charges halfway between neighbouring points, sorted by charge, on either side of 50% occupancy."""
     ordered = sorted(points)
@@ -161,20 +195,50 @@ def crossings(points):
 
 
 class Trim:
-    """Thresholds of every code, the chosen codes and the warnings of one trim."""
+    """Thresholds of every code, the chosen codes and the warnings of one trim; raises TrimError on a channel that cannot be trimmed."""
 
-    def __init__(self, thresholds, target, warnings=()):
+    def __init__(self, thresholds, target, warnings=(), outside=None):
         self.target = target
-        self.thresholds = thresholds  # {channel: {code: threshold_e}}
+        self.thresholds = thresholds  # {channel: {code: threshold_e}}, codes with a 50% point only
+        self.outside = outside or {}  # {channel: {code: Outside}}
         self.table = {}  # {channel: (code, threshold_e)}
         self.warnings = list(warnings)
-        for channel, found in sorted(thresholds.items()):
-            code = nearest_code(found, target)
+        problems = []
+        for channel in sorted(set(thresholds) | set(self.outside)):
+            found = thresholds.get(channel, {})
+            beyond = self.outside.get(channel, {})
+            try:
+                code = _chosen(found, beyond, target)
+            except ValueError as error:
+                problems.append(f"channel {channel}: {error}")
+                continue
             self.table[channel] = (code, found[code])
+            if beyond:
+                self.warnings.append(f"channel {channel}: no 50% point in the scan for {_described(beyond)}, not chosen")
             self.warnings += _order_warnings(channel, found)
             if not min(found.values()) <= target <= max(found.values()):
                 self.warnings.append(f"channel {channel}: target {target:g} e is outside its thresholds "
                                      f"({min(found.values()):.1f} to {max(found.values()):.1f} e), code {code} is at the end of the range")
+        if problems:
+            raise TrimError("\n".join(problems))
+
+
+def _chosen(found, outside, target):
+    """The code of found nearest the target; raises ValueError unless every code of outside must lie farther away."""
+    if not found:
+        raise ValueError(f"no 50% point in the scan for {_described(outside)}, so no code can be chosen")
+    code = nearest_code(found, target)
+    if any(bound.least_distance(target) <= abs(found[code] - target) for bound in outside.values()):
+        raise ValueError(f"no 50% point in the scan for {_described(outside)}, so code {code} at {found[code]:.1f} e may not be the nearest")
+    return code
+
+
+def _described(outside):
+    """'codes 0-1 (occupancy ...) and code 15 (occupancy ...)' for {code: Outside}."""
+    groups = {}
+    for code, bound in sorted(outside.items()):
+        groups.setdefault(str(bound), []).append(code)
+    return " and ".join(f"{'code' if len(codes) == 1 else 'codes'} {_ranges(codes)} ({seen})" for seen, codes in groups.items())
 
 
 def _order_warnings(channel, found):
@@ -189,7 +253,7 @@ def _order_warnings(channel, found):
 
 
 def trim(rows, target=TARGET_E, codes=CODES, channels=None):
-    """Trim of the points of parse_scurves; raises TrimError on a missing code or an S-curve without a 50% point.
+    """Trim of the points of parse_scurves; raises TrimError on a missing code, a falling S-curve or a channel Trim refuses.
 
     With channels given, the points must cover exactly channels 0 to channels - 1.
     """
@@ -209,6 +273,7 @@ def trim(rows, target=TARGET_E, codes=CODES, channels=None):
             problems.append(f"channels {_ranges(beyond)} are outside 0 to {channels - 1}")
     warnings = []
     thresholds = {}
+    outside = {}
     for channel, found in sorted(curves.items()):
         missing = [code for code in range(codes) if code not in found]
         if missing:
@@ -216,6 +281,10 @@ def trim(rows, target=TARGET_E, codes=CODES, channels=None):
             continue
         thresholds[channel] = {}
         for code in range(codes):
+            bound = outside_scan(found[code])
+            if bound is not None:
+                outside.setdefault(channel, {})[code] = bound
+                continue
             try:
                 thresholds[channel][code] = half_point(found[code])
             except ValueError as error:
@@ -227,7 +296,7 @@ def trim(rows, target=TARGET_E, codes=CODES, channels=None):
                                 f"threshold taken at {thresholds[channel][code]:.1f} e")
     if problems:
         raise TrimError("\n".join(problems))
-    return Trim(thresholds, target, warnings)
+    return Trim(thresholds, target, warnings, outside)
 
 
 def _ranges(numbers):
@@ -244,9 +313,11 @@ def _ranges(numbers):
 def measured_threshold(measure, channel, code, low_e, high_e, steps):
     """Threshold of one code by bisecting the injected charge on a live measurement.
 
-    measure(channel, code, charge_e) returns (injections, hits). Exactly steps + 2 charges are
-    measured: both ends, then steps midpoints. Returns the threshold and the points measured as
-    rows of the S-curve format, so the run can be logged and trimmed again from the file.
+    measure(channel, code, charge_e) returns (injections, hits). Both ends are measured, then
+    steps midpoints, so exactly steps + 2 charges. Returns the threshold and the points measured
+    as rows of the S-curve format, so the run can be logged and trimmed again from the file.
+    A code whose ends are both at or above 50% occupancy, or both below, is outside the scan.
+    It is measured at its ends only, and its Outside is returned in place of the threshold.
     """
     rows = []
 
@@ -262,10 +333,14 @@ def measured_threshold(measure, channel, code, low_e, high_e, steps):
         rows.append((channel, code, charge, injections, hits))
         return hits / injections
 
+    ends = point(low_e), point(high_e)
+    bound = outside_scan([row[2:] for row in rows])
+    if bound is not None:
+        return bound, rows
+    if ends[0] >= 0.5:
+        raise TrimError(f"channel {channel} code {code}: occupancy falls from {ends[0]:.2f} at {low_e:g} e to {ends[1]:.2f} at {high_e:g} e as the charge rises")
+
     low, high = low_e, high_e
-    if point(low) >= 0.5 or point(high) < 0.5:
-        seen = ", ".join(f"{hits / injections:.2f} at {charge:g} e" for _, _, charge, injections, hits in rows)
-        raise TrimError(f"channel {channel} code {code}: {low_e:g} to {high_e:g} e does not bracket the 50% point (occupancy {seen})")
     for _ in range(steps):
         middle = (low + high) / 2
         if point(middle) < 0.5:
@@ -281,12 +356,17 @@ def trim_live(measure, channels, target=TARGET_E, codes=CODES, low_e=0.0, high_e
         raise TrimError(f"a bisection needs low_e below high_e and steps of 0 or more: {low_e}, {high_e}, {steps}")
     rows = []
     thresholds = {}
+    outside = {}
     for channel in channels:
         thresholds[channel] = {}
         for code in range(codes):
-            thresholds[channel][code], points = measured_threshold(measure, channel, code, low_e, high_e, steps)
+            threshold, points = measured_threshold(measure, channel, code, low_e, high_e, steps)
             rows += points
-    return Trim(thresholds, target), rows
+            if isinstance(threshold, Outside):
+                outside.setdefault(channel, {})[code] = threshold
+            else:
+                thresholds[channel][code] = threshold
+    return Trim(thresholds, target, outside=outside), rows
 
 
 def _write_atomic(path, lines):

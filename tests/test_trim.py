@@ -68,6 +68,33 @@ class HalfPoint(unittest.TestCase):
             trim.half_point(self.POINTS[:1])
 
 
+class OutsideScan(unittest.TestCase):
+    def test_one_side_of_half(self):
+        self.assertEqual(trim.outside_scan([(300, 100, 90), (100, 100, 50), (200, 100, 100)]), trim.Outside(True, 100))
+        self.assertEqual(trim.outside_scan([(300, 100, 49), (100, 100, 0), (200, 100, 10)]), trim.Outside(False, 300))
+
+    def test_curves_that_cross_half(self):
+        falling = [(charge, injections, injections - hits) for charge, injections, hits in HalfPoint.POINTS]
+        for points in (HalfPoint.POINTS, falling, HalfPoint.POINTS[2:3]):
+            with self.subTest(points=points):
+                self.assertIsNone(trim.outside_scan(points))
+
+    def test_least_distance(self):
+        self.assertEqual(trim.Outside(True, 700).least_distance(1000), 300)
+        self.assertEqual(trim.Outside(True, 1200).least_distance(1000), 0)
+        self.assertEqual(trim.Outside(False, 1300).least_distance(1000), 300)
+        self.assertEqual(trim.Outside(False, 800).least_distance(1000), 0)
+
+    def test_text(self):
+        self.assertEqual(str(trim.Outside(True, 700)), "occupancy at or above 50% at every charge from 700 e")
+        self.assertEqual(str(trim.Outside(False, 2500)), "occupancy below 50% at every charge up to 2500 e")
+
+
+def alone(name, channel, codes=2):
+    """Trim of one channel of a case file."""
+    return trim.trim([row for row in trim.read_scurves(CASES / name, codes) if row[0] == channel], codes=codes)
+
+
 class FromFiles(unittest.TestCase):
     def assertThresholds(self, result, channels, scale, tolerance):
         for channel, thresholds in channels.items():
@@ -116,6 +143,62 @@ class FromFiles(unittest.TestCase):
     def test_target(self):
         result = trimmed("trim_erf.csv", target=800)
         self.assertEqual({channel: code for channel, (code, _) in result.table.items()}, {0: 10, 1: 6, 2: 2})
+
+    def test_codes_outside_the_scan_far_from_target(self):
+        result = trimmed("trim_outside.csv")
+        for channel, thresholds in generate.OUTSIDE.items():
+            inside = {code: threshold for code, threshold in enumerate(thresholds) if 0 < threshold < 2500}
+            self.assertEqual(sorted(result.thresholds[channel]), sorted(inside), f"channel {channel}")
+            self.assertEqual(sorted(result.outside[channel]), sorted(set(range(16)) - set(inside)), f"channel {channel}")
+            for code, threshold in inside.items():
+                self.assertAlmostEqual(result.thresholds[channel][code], threshold, delta=2, msg=f"channel {channel} code {code}")
+        self.assertEqual({channel: code for channel, (code, _) in result.table.items()}, {0: 14, 1: 9, 2: 9, 3: 9, 4: 10})
+        self.assertEqual(result.table[2], (9, 550))
+        self.assertEqual(result.warnings, [
+            "channel 0: no 50% point in the scan for codes 0-1 (occupancy below 50% at every charge up to 2500 e), not chosen",
+            "channel 1: no 50% point in the scan for code 0 (occupancy at or above 50% at every charge from 0 e) "
+            "and codes 14-15 (occupancy below 50% at every charge up to 2500 e), not chosen",
+            "channel 2: no 50% point in the scan for codes 10-15 (occupancy below 50% at every charge up to 2500 e), not chosen",
+            "channel 2: target 1000 e is outside its thresholds (100.0 to 550.0 e), code 9 is at the end of the range",
+            "channel 3: no 50% point in the scan for code 0 (occupancy below 50% at every charge up to 2500 e), not chosen",
+            "channel 3: thresholds fall as the code rises, at every step (DAC wired in reverse?)",
+            "channel 4: no 50% point in the scan for code 9 (occupancy below 50% at every charge up to 2500 e), not chosen",
+            "channel 4: thresholds do not rise from code 8 to 10 (1050.0 to 1000.0 e)",
+        ])
+
+    def test_chosen_code_just_nearer_than_the_bound(self):
+        # the codes outside each scan could lie 300 e from the target, the chosen ones are 290 e away
+        for name, expected in (("trim_bound_from_700.csv", 1290), ("trim_bound_up_to_1300.csv", 710)):
+            for channel, code in ((0, 1), (3, 0)):
+                with self.subTest(name=name, channel=channel):
+                    result = alone(name, channel)
+                    self.assertEqual(result.table[channel][0], code)
+                    self.assertAlmostEqual(result.table[channel][1], expected, delta=2)
+                    self.assertEqual(list(result.outside[channel]), [1 - code])
+                    self.assertIn("not chosen", result.warnings[0])
+
+    def test_outside_code_that_could_be_nearer_refused(self):
+        # the chosen codes are 310 e from the target, 10 e beyond the bound of the code outside the scan
+        for name, seen, chosen in (("trim_bound_from_700.csv", "at or above 50% at every charge from 700 e", "1310.0"),
+                                   ("trim_bound_up_to_1300.csv", "below 50% at every charge up to 1300 e", "690.0")):
+            for channel, code in ((1, 0), (2, 1)):
+                with self.subTest(name=name, channel=channel):
+                    with self.assertRaises(trim.TrimError) as caught:
+                        alone(name, channel)
+                    self.assertEqual(str(caught.exception), f"channel {channel}: no 50% point in the scan for code {1 - code} "
+                                                            f"(occupancy {seen}), so code {code} at {chosen} e may not be the nearest")
+
+    def test_every_code_outside_refused(self):
+        with self.assertRaisesRegex(trim.TrimError, r"^channel 4: no 50% point in the scan for code 0 \(occupancy at or above 50% at every charge from 700 e\) "
+                                                    r"and code 1 \(occupancy below 50% at every charge up to 2500 e\), so no code can be chosen$"):
+            alone("trim_bound_from_700.csv", 4)
+        with self.assertRaisesRegex(trim.TrimError, "^channel 4: .*so no code can be chosen$"):
+            alone("trim_bound_up_to_1300.csv", 4)
+
+    def test_every_refused_channel_listed(self):
+        with self.assertRaises(trim.TrimError) as caught:
+            trimmed("trim_bound_up_to_1300.csv", codes=2)
+        self.assertEqual([line.partition(":")[0] for line in str(caught.exception).splitlines()], ["channel 1", "channel 2", "channel 4"])
 
 
 class CommandLine(unittest.TestCase):
@@ -178,6 +261,17 @@ class Refusals(unittest.TestCase):
         self.assertEqual(self.out.read_bytes(), self.before)
         self.assertEqual(sorted(path.name for path in self.folder.iterdir()), ["codes.csv", "scurves.csv"])
 
+    def accepted(self, text, codes=2):
+        """Standard error and code table of a run that passes on text."""
+        source = self.folder / "scurves.csv"
+        source.write_text(text)
+        out = self.folder / "whole.csv"
+        status, errors = run(source, "--codes", codes, "--out", out)
+        self.assertEqual(status, 0, errors)
+        table = trim.read_table(out)[1]
+        out.unlink()
+        return errors, table
+
     def test_good_input_passes(self):
         source = self.folder / "scurves.csv"
         source.write_text(GOOD)
@@ -231,12 +325,26 @@ class Refusals(unittest.TestCase):
         self.refused(GOOD, "code 1 is outside 0 to 0", codes=1)
 
     def test_no_point_below_half(self):
+        noisy = [f"{line.rpartition(',')[0]},100" for line in lines_of(1, 0)]
+        errors, table = self.accepted(GOOD.replace("\n".join(lines_of(1, 0)), "\n".join(noisy)))
+        self.assertEqual(table[1][0], 1)
+        self.assertIn("warning: channel 1: no 50% point in the scan for code 0 (occupancy at or above 50% at every charge from 0 e), not chosen", errors)
+
+        # a scan that starts above the target could hide a code on it
         kept = [line for line in lines_of(1, 0) if int(line.split(",")[4]) >= 50]
-        self.refused(GOOD.replace("\n".join(lines_of(1, 0)), "\n".join(kept)), "channel 1 code 0: no point below 50%")
+        self.refused(GOOD.replace("\n".join(lines_of(1, 0)), "\n".join(kept)),
+                     r"channel 1: no 50% point in the scan for code 0 \(occupancy at or above 50% at every charge from 1050 e\), so code 1 at 98\d\.\d e may not")
 
     def test_no_point_above_half(self):
+        silent = [f"{line.rpartition(',')[0]},0" for line in lines_of(1, 1)]
+        errors, table = self.accepted(GOOD.replace("\n".join(lines_of(1, 1)), "\n".join(silent)))
+        self.assertEqual(table[1][0], 0)
+        self.assertIn("warning: channel 1: no 50% point in the scan for code 1 (occupancy below 50% at every charge up to 2500 e), not chosen", errors)
+
+        # a scan that stops below the target could hide a code on it
         kept = [line for line in lines_of(1, 1) if int(line.split(",")[4]) < 50]
-        self.refused(GOOD.replace("\n".join(lines_of(1, 1)), "\n".join(kept)), "channel 1 code 1: no point at or above 50%")
+        self.refused(GOOD.replace("\n".join(lines_of(1, 1)), "\n".join(kept)),
+                     r"channel 1: no 50% point in the scan for code 1 \(occupancy below 50% at every charge up to 950 e\), so code 0 at 102\d\.\d e may not")
 
     def test_swapped_hits_and_misses(self):
         swapped = [f"{line.rpartition(',')[0]},{100 - int(line.rpartition(',')[2])}" for line in lines_of(0, 0)]
@@ -334,9 +442,37 @@ class Live(unittest.TestCase):
 
     def test_range_not_bracketing_fails(self):
         measure, calls = model(generate.RISING)
-        with self.assertRaisesRegex(trim.TrimError, "does not bracket"):
-            trim.trim_live(measure, [0], low_e=500)
-        self.assertEqual(len(calls), 1)
+        with self.assertRaisesRegex(trim.TrimError, r"^channel 0: no 50% point in the scan for codes 0-4 \(occupancy at or above 50% at every charge from 500 e\), "
+                                                    r"so code 5 at 5[45]\d\.\d e may not be the nearest$"):
+            trim.trim_live(measure, [0], target=400, low_e=500)
+        self.assertEqual(calls[:3], [(0, 0, 500), (0, 0, 3000), (0, 1, 500)])
+
+    def test_codes_outside_the_range(self):
+        measure, calls = model(generate.OUTSIDE)
+        result, rows = trim.trim_live(measure, [0, 1], steps=12)
+        self.assertEqual(calls[:5], [(0, 0, 0), (0, 0, 3000), (0, 1, 0), (0, 1, 3000), (0, 2, 0)])
+        self.assertEqual(len(calls), 2 * 2 + 14 * 14 + 3 * 2 + 13 * 14)
+        self.assertEqual(len(rows), len(calls))
+        self.assertEqual(sorted(result.thresholds[1]), list(range(1, 14)))
+        self.assertAlmostEqual(result.thresholds[1][9], 989.4, delta=2)
+        self.assertEqual({channel: code for channel, (code, _) in result.table.items()}, {0: 14, 1: 9})
+        self.assertEqual(result.warnings, [
+            "channel 0: no 50% point in the scan for codes 0-1 (occupancy below 50% at every charge up to 3000 e), not chosen",
+            "channel 1: no 50% point in the scan for code 0 (occupancy at or above 50% at every charge from 0 e) "
+            "and codes 14-15 (occupancy below 50% at every charge up to 3000 e), not chosen",
+        ])
+
+        path = Path(tempfile.mkdtemp()) / "scurves.csv"
+        self.addCleanup(shutil.rmtree, path.parent)
+        trim.write_scurves(path, rows)
+        again = trim.trim(trim.read_scurves(path), channels=2)
+        self.assertEqual((again.thresholds, again.outside, again.table, again.warnings), (result.thresholds, result.outside, result.table, result.warnings))
+
+    def test_swapped_hits_fail(self):
+        measure, calls = model(generate.RISING)
+        with self.assertRaisesRegex(trim.TrimError, "^channel 0 code 0: occupancy falls from 0.99 at 0 e to 0.00 at 3000 e as the charge rises$"):
+            trim.trim_live(lambda channel, code, charge: (100, 100 - measure(channel, code, charge)[1]), [0])
+        self.assertEqual(len(calls), 2)
 
     def test_bad_counts_fail(self):
         with self.assertRaisesRegex(trim.TrimError, "hits 120 above injections 100"):
