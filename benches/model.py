@@ -24,6 +24,8 @@ FINE_STEP_V = 2.5e-5
 FINE_WINDOW_V = 1e-3
 FIRING_SPAN_E = 80
 FIRING_STEPS = 7
+SIDE_CODES = (4, 12)
+SIDE_BRACKET_E = (-500, 2500)
 MODEL_SOURCES = ("model/channel_model.sv", "model/threshold_bench.sv", "rtl/hit_logic.sv")
 
 # CSA WAVEFORMS IN THE CHANNEL
@@ -363,6 +365,16 @@ def discriminator(environment, control, baseline, levels=()):
                                 baseline=baseline, pwl=pwl, control=control)
 
 
+def transistor_firing(sample, code, guess, wide):
+    """Firing threshold of the transistor channel at a code, first near the model's guess, then over wide in 2 e or less."""
+    for low, high, steps in ((guess - FIRING_SPAN_E, guess + FIRING_SPAN_E, FIRING_STEPS), (*wide, math.ceil(math.log2((wide[1] - wide[0]) / 2.0)))):
+        low, high = round(low, 1), round(high, 1)
+        fired = trim.bracketed(sample.run(trim.FIRING.format(code=code, low=f"{low:.1f}", high=f"{high:.1f}", steps=steps)), low, high)
+        if fired is not None:
+            return fired
+    raise RuntimeError(f"the firing threshold at code {code} lies outside {wide[0]} to {wide[1]} e")
+
+
 def parameter_file(parameters):
     lines = [f"localparam real {name.upper()} = {value:.9g};" for name, value in parameters.items()]
     return "\n".join(lines) + "\n"
@@ -442,17 +454,15 @@ def main():
         raise RuntimeError(f"the model bench failed; see {folder / 'model.log'}")
     model_threshold = trim.single(done.stdout, "model_threshold_e")
 
-    # TRANSISTOR FIRING THRESHOLD AT MID-CODE
-    fired = None
-    for low, high, steps in ((model_threshold - FIRING_SPAN_E, model_threshold + FIRING_SPAN_E, FIRING_STEPS), (*trim.WIDE_BRACKET_E, trim.WIDE_STEPS + 1)):
-        low, high = round(low, 1), round(high, 1)
-        fired = trim.bracketed(sample.run(trim.FIRING.format(code=MID_CODE, low=f"{low:.1f}", high=f"{high:.1f}", steps=steps)), low, high)
-        if fired is not None:
-            break
-    if fired is None:
-        raise RuntimeError(f"the firing threshold at mid-code lies outside {trim.WIDE_BRACKET_E[0]} to {trim.WIDE_BRACKET_E[1]} e")
+    # TRANSISTOR FIRING THRESHOLDS
+    fired = transistor_firing(sample, MID_CODE, model_threshold, trim.WIDE_BRACKET_E)
+    side = {code: trim.single(done.stdout, f"model_firing_code{code}_e") for code in SIDE_CODES}
+    side_fired = {code: transistor_firing(sample, code, side[code], SIDE_BRACKET_E) for code in SIDE_CODES}
 
     print(f"threshold_error_e = {model_threshold - fired:.2f}")
+    for code in SIDE_CODES:
+        print(f"threshold_error_code{code}_e = {side[code] - side_fired[code]:.2f}")
+        print(f"transistor_threshold_code{code}_e = {side_fired[code]:.2f}")
     print(f"model_threshold_e = {model_threshold:.2f}")
     print(f"transistor_threshold_e = {fired:.2f}")
     print(f"model_op_threshold_e = {threshold_mid / gain:.2f}")

@@ -10,6 +10,11 @@ module threshold_bench;
     logic comp, hit;
     integer failures = 0;
     real low, high, middle;
+    real charge, rise_error, fall_error;
+    real worst_rise = 0.0;
+    real worst_fall = 0.0;
+    logic [3:0] side_codes [0:1] = '{4'd4, 4'd12};
+    real excess_e [0:6] = '{0.7, 3.0, 11.0, 45.0, 180.0, 700.0, 3000.0};  // between table points
 
     channel_model dut (.CLK(clk), .RST_N(rst_n), .EN(en), .TRIM(trim), .COMP(comp), .HIT(hit));
 
@@ -43,7 +48,35 @@ module threshold_bench;
         end
         $display("model_threshold_e = %0.3f", (low + high) / 2.0);
         $display("model_delay_1500e_ns = %0.3f", dut.delay_ns(1500.0));
-        $display("model_tot_8000e_ns = %0.3f", dut.comp_edge_ns(8000.0, 1'b1) - dut.delay_ns(8000.0));
+        $display("model_tot_8000e_ns = %0.3f", dut.edge_ns(8000.0, 1'b1) - dut.delay_ns(8000.0));
+
+        // EDGE TABLE AGAINST THE EQUATIONS
+        foreach (excess_e[index]) begin
+            charge = dut.firing_e + excess_e[index];
+            rise_error = dut.delay_ns(charge) - dut.comp_edge_ns(charge, dut.threshold_v(trim), 1'b0);
+            fall_error = dut.edge_ns(charge, 1'b1) - dut.comp_edge_ns(charge, dut.threshold_v(trim), 1'b1);
+            if (rise_error < 0.0)
+                rise_error = -rise_error;
+            if (fall_error < 0.0)
+                fall_error = -fall_error;
+            if (rise_error > worst_rise)
+                worst_rise = rise_error;
+            if (fall_error > worst_fall)
+                worst_fall = fall_error;
+        end
+        $display("model_table_rise_error_ps = %0.1f", worst_rise * 1e3);
+        $display("model_table_fall_error_ps = %0.1f", worst_fall * 1e3);
+        if (worst_rise > 0.05 || worst_fall > 0.2) begin
+            failures += 1;
+            $display("FAIL the edge table strays from the equations");
+        end
+
+        // FIRING AWAY FROM MID-CODE
+        foreach (side_codes[index]) begin
+            trim = side_codes[index];
+            #1 $display("model_firing_code%0d_e = %0.3f", side_codes[index], dut.firing_charge());
+        end
+        trim = 4'd8;
 
         // HIT PATH
         #100 rst_n = 1'b1;

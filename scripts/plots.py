@@ -88,7 +88,55 @@ def enc():
     figure.savefig(DOC / "enc_cdet.png", dpi=100)
 
 
-PLOTS = {"sequence": sequence, "enc": enc}
+# S-CURVES AND THRESHOLDS OVER 16 BY 16 PIXELS
+# From the model run of make scurves, which must come first.
+SCURVES = ROOT / "build/scurves"
+
+
+def occupancy_curves(path, keep):
+    """{channel: (charges, occupancies)} of the S-curve rows that keep(code) accepts."""
+    curves = {}
+    rows = numpy.genfromtxt(path, delimiter=",", names=True)
+    for row in rows[[keep(int(code)) for code in rows["code"]]]:
+        curves.setdefault(int(row["channel"]), []).append((row["charge_e"], row["hits"] / row["injections"]))
+    return {channel: numpy.array(sorted(points)).T for channel, points in curves.items()}
+
+
+def scurves():
+    if not (SCURVES / "summary.txt").is_file():
+        sys.exit("plots: no S-curve run in build/scurves; run make scurves first")
+    summary = dict(line.split(" = ", 1) for line in (SCURVES / "summary.txt").read_text().splitlines())
+    before = occupancy_curves(SCURVES / "scurves.csv", lambda code: code == 8)
+    after = occupancy_curves(SCURVES / "trimmed_scurves.csv", lambda code: True)
+    figure, axes = plt.subplots(1, 2, figsize=SIZE, sharey=True)
+    for axis, curves, title in ((axes[0], before, "mid-code, before trim"), (axes[1], after, "trimmed codes")):
+        for charges, occupancy in curves.values():
+            axis.plot(charges, occupancy, color="tab:blue", lw=0.4, alpha=0.3)
+        axis.axvline(1000, color="grey", ls="--", lw=0.8)
+        axis.set_xlim(-500, 3000)
+        axis.set_xlabel("injected charge (e)")
+        axis.set_title(f"{title}, {len(curves)} pixels", fontsize=9)
+    axes[0].set_ylabel("occupancy")
+    figure.suptitle(f"S-curves of the channel model at tt, {summary['scan']} (make scurves)", fontsize=9)
+    figure.tight_layout()
+    figure.savefig(DOC / "scurves.png", dpi=100)
+
+    thresholds = numpy.genfromtxt(SCURVES / "thresholds.csv", delimiter=",", names=True)
+    figure, axis = plt.subplots(figsize=SIZE)
+    bins = numpy.arange(-500, 3001, 25)
+    untrimmed = thresholds["mid_code_e"][numpy.isfinite(thresholds["mid_code_e"])]
+    axis.hist(untrimmed, bins=bins, alpha=0.6, label=f"mid-code, {numpy.std(untrimmed, ddof=1):.0f} e rms")
+    axis.hist(thresholds["trimmed_e"], bins=bins, alpha=0.6, label=f"trimmed, {numpy.std(thresholds['trimmed_e'], ddof=1):.0f} e rms")
+    axis.set_xlim(-500, 3000)
+    axis.set_xlabel("threshold, 50% point of the S-curve (e)")
+    axis.set_ylabel("pixels")
+    axis.legend(fontsize=8)
+    axis.set_title("Thresholds of 16 by 16 channel models at tt, before and after trim (make scurves)", fontsize=9)
+    figure.tight_layout()
+    figure.savefig(DOC / "threshold_histogram.png", dpi=100)
+
+
+PLOTS = {"sequence": sequence, "enc": enc, "scurves": scurves}
 
 if __name__ == "__main__":
     BUILD.mkdir(parents=True, exist_ok=True)
