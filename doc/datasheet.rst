@@ -138,8 +138,10 @@ Threshold and trim
    VTH is set so that a nominal channel at mid-code fires at 1000 e. One code step moves the
    threshold by about 118 e at tt, and the DAC's range spans 3.5 times the pre-trim spread above
    mid-code and more below it. The trim code of each channel comes from the production procedure
-   in ``doc/trim_procedure.rst``, which finds each code's 50% point from S-curves of injected
-   charge and picks the code nearest the target.
+   (see Trim procedure), which finds each code's 50% point from S-curves of injected charge and
+   picks the code nearest the target. In the firing thresholds that the S-curves see, one code
+   step is about 140 e near 1000 e, so a trimmed matrix keeps about 46 e rms (model, 16 by 16
+   pixels, below).
 
 Operating notes
    - Four 8000 e charges in consecutive crossings raise the threshold by about 160 e for about
@@ -153,7 +155,8 @@ Operating notes
      needs them are trimmed to those codes.
    - The firing threshold lies 208 to 252 e above the operating-point threshold, and this gap
      varies from channel to channel. A trim made on operating points would leave 96.6 e rms of
-     firing dispersion, so the production trim works on firing thresholds.
+     firing dispersion, so the production trim works on firing thresholds (about 46 e in the
+     model).
 
 Results
 -------
@@ -269,10 +272,16 @@ Model and logic
 
 ``model/channel_model.sv`` is a real-number model of the channel for Icarus: the CSA pulse with
 its dead time and its exponential or constant-current return, the preamp pole, a comparator that
-fires once its overdrive has integrated to a fixed area, the trim DAC's LSB, a per-pixel offset,
-noise from the ENC and the leakage shift. It drives ``rtl/hit_logic.sv``. The ``model`` bench
-takes every parameter from block simulations at the corner and compares the model's mid-code
-firing threshold with the transistor channel's:
+fires once its overdrive has integrated to a fixed area, the trim DAC's LSB, and per pixel a
+level offset, a comparator offset, a DAC step scale and noise from the ENC, with the leakage
+shift. A code that puts the threshold below the baseline holds COMP high, so the channel gives
+no hits there. It drives ``rtl/hit_logic.sv``. The equations are stepped by Heun's method at
+50 ps, and injections read their edges from a table built once per threshold level (within
+16 ps of the equations on the rising edge and 31 ps on the falling edge at tt).
+
+The ``model`` bench takes every parameter from block simulations at the corner and compares the
+model's firing threshold with the transistor channel's at mid-code, the row, and at codes 4 and
+12:
 
 .. list-table::
    :header-rows: 1
@@ -285,18 +294,68 @@ firing threshold with the transistor channel's:
    * - Model minus transistors, mid-code threshold
      - 30 e
      - -4.4 e
-     - 23.1 e
-     - -25.7 e
+     - 23.2 e
+     - -24.4 e
+   * - Model minus transistors, code 4
+     - printed
+     - -21.9 e
+     - -4.4 e
+     - -30.7 e
+   * - Model minus transistors, code 12
+     - printed
+     - -40.6 e
+     - 89.6 e
+     - -1.9 e
    * - Trim DAC, largest step error
      - 0.5 LSB
      - 0.03
      - 0.04
      - 0.03
 
-These come from CI's run of the tree at commit b0938dc (``signoff run signoff/taypix.toml``), on
-the drawn CSA.
-The model's time over threshold is about 50 ns at 8000 e against about 31 ns on the transistors,
-so it is not used for timing beyond the threshold.
+These come from ``signoff sim signoff/taypix.toml model`` at each corner on the tree of commit
+c13885b, with the drawn CSA. Away from mid-code the model's step in firing threshold differs
+from the transistors' by up to 10% (ss_cold, above mid-code), so the model's trim figures below
+hold near the target only. The model's time over threshold is about 51 ns at 8000 e against
+about 31 ns on the transistors, so it is not used for timing beyond the threshold.
+
+S-curves and trim of 16 by 16 pixels
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+``make scurves`` runs the production trim on a matrix of 256 channel models at tt. The trim
+bench's 40 mismatch samples give the spread that the pixels are drawn from (fixed seed): a level
+offset of 224.9 e rms (operating-point threshold at mid-code), a comparator offset of 89.1 e rms
+(the firing excess at the trimmed code) with a correlation of 0.37 to the level offset, and a DAC
+step spread of 2.5%. The model bench gives the parameters and the noise bench the ENC (121.8 e).
+Every pixel is injected at once, from -500 to 3000 e in 25 e steps with 100 injections a step,
+and a hit is HIT at the CLK edge that ends the crossing. ``taypix/trim.py`` picks each pixel's
+code from these S-curves, and a second scan at the chosen codes measures the result.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure, 256 pixels
+     - Before trim (mid-code)
+     - After trim
+   * - Threshold, mean
+     - 1014.4 e
+     - 999.2 e
+   * - Threshold dispersion, S-curves
+     - 314.6 e
+     - 46.4 e
+   * - Firing charge dispersion without noise
+     - 320.7 e
+     - 45.8 e
+   * - Codes chosen
+     -
+     - 2 to 15
+
+These come from the model (``make scurves`` on the tree of commit c13885b, 17 minutes on 6
+cores). One pixel holds COMP high at mid-code and has no mid-code threshold. Codes 0 and 1 of
+most pixels do the same, and the trim reports them as outside the scan. The residual after trim
+is the code step in firing threshold (about 147 e in the model near 1000 e, 137 to 144 e on the
+transistors at tt) over the square root of 12, about 42 e, and the rest comes from the
+S-curves' own noise and the spread of the step. It is above the 40 e of the main figure, which the specification measures on operating
+points (33.4 e, in the results above).
 
 The hit logic's Icarus bench around the model (``tb/``) gives 0 failures, including comparator
 edges 50 ps before and 200 ps after CLK, and no unknown output after reset. The kit's stock
@@ -322,6 +381,15 @@ The plots are drawn by ``scripts/plots.py`` (``make plots``) and the layout view
 
    ENC against detector capacitance at tt and 20 nA, drawn CSA (noise bench, an estimate): 93,
    104, 122, 140 and 159 e at 10, 25, 50, 75 and 100 fF. The 150 e limit applies at 50 fF.
+
+.. figure:: scurves.png
+
+   S-curves of the 16 by 16 channel models at tt, at mid-code and at the trimmed codes (model,
+   make scurves).
+
+.. figure:: threshold_histogram.png
+
+   Thresholds of the same pixels before and after trim (model, make scurves).
 
 .. figure:: csa_layout.png
 

@@ -248,6 +248,23 @@ Pulse shape fitted to the peak
   pulse has a dead time and a flat top. A least-squares fit above 40% of the peak, with a dead
   time, leaves 3 to 5% of the peak.
 
+Matrix model too slow for S-curves
+  Each injection integrated the channel's equations for up to 400 ns in 5 ps steps, so 256
+  pixels at 100 injections a charge would have taken days in Icarus. Heun's method now takes
+  50 ps steps (0.03 e from the 5 ps result), a falling pulse stops the integration once no
+  edge can follow, and injections read their edges from a table built once per threshold
+  level. A code scan of 256 pixels now takes about 1.5 CPU-minutes.
+
+Pixel spread applied at the wrong place
+  The first 16 by 16 run drew each pixel's level offset with the transistors' firing spread
+  (271 e) and got 330 e of firing spread, because the firing threshold moves about 1.2 times as
+  fast as the level. The level offset now takes the operating-point spread (225 e), and the
+  comparator's own firing excess (89 e, correlation 0.37) is a separate charge offset.
+
+Trim refused on a curve at the bottom of the scan
+  One code of one pixel fired near 0 e and read 57% at 0 e, then dipped below 50% further up,
+  and the trim refused the whole matrix. The scan now starts at -500 e.
+
 Code table readable only by its owner
   The table was written through a private temporary file, and the rename kept mode 600. The
   mode now follows the umask before the rename.

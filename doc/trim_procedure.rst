@@ -55,6 +55,11 @@ Otherwise the channel is refused with its codes outside the scan named, and so i
 which every code is outside. A trimmed channel with codes outside the scan gets a warning that
 names them and the occupancy that was seen. Its thresholds hold only the codes that have one.
 
+A code whose threshold lies within the noise of the lowest charge is not outside the scan. Its
+occupancy starts near 50% and can dip below it further up, and such a curve is refused. We
+therefore start the scan at -500 e (the opposite edge on the injection capacitor), well below
+any threshold that still gives hits, and end it at 3000 e.
+
 Input
 -----
 

@@ -127,7 +127,7 @@ def scurves():
     untrimmed = thresholds["mid_code_e"][numpy.isfinite(thresholds["mid_code_e"])]
     axis.hist(untrimmed, bins=bins, alpha=0.6, label=f"mid-code, {numpy.std(untrimmed, ddof=1):.0f} e rms")
     axis.hist(thresholds["trimmed_e"], bins=bins, alpha=0.6, label=f"trimmed, {numpy.std(thresholds['trimmed_e'], ddof=1):.0f} e rms")
-    axis.set_xlim(-500, 3000)
+    axis.set_xlim(0, 2000)
     axis.set_xlabel("threshold, 50% point of the S-curve (e)")
     axis.set_ylabel("pixels")
     axis.legend(fontsize=8)

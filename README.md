@@ -56,7 +56,7 @@ met on the way are in `doc/failures.rst`, and the design review in `doc/design_r
 | phase margin of the regulated-cascode loop | at least 45 | 77.212 | deg | ff_hot cdet=10f ileak=0 | 77.212 | 79.969 | met on the schematic |
 | phase margin of the slow leakage loop, 0 and 20 nA | at least 45 | 79.661 | deg | ff_hot cdet=100f ileak=20n | 79.661 | 84.693 | met on the schematic |
 | power per channel, clock running, test buffer off | at most 50 | 46.064 | uW | tt | 46.064 | 46.064 | met on the schematic |
-| real-number model against the transistors on mid-code threshold | at most 30 | 23.11 | e | ss_cold | -25.66 | 23.11 | met on the schematic |
+| real-number model against the transistors on mid-code threshold | at most 30 | 23.17 | e | ss_cold | -24.41 | 23.17 | met on the schematic |
 | self-checking bench of the hit logic around the model, in Icarus | at most 0 | 0 | failures | tt | 0 | 0 | met |
 | outputs that are unknown after reset, in Icarus | at most 0 | 0 | outputs | tt | 0 | 0 | met |
 | violations after detailed routing in the kit's stock flow | at most 0 | 0 | violations | tt | 0 | 0 | met |
@@ -91,7 +91,9 @@ Known weaknesses are listed in `signoff/pending`, each with three recorded attem
 `doc/attempts`: the firing threshold sits 208 to 252 e above the operating-point threshold, so
 the firing dispersion at the code an operating-point trim picks (96.6 e) is wider than the
 operating-point figure (33.4 e), and at ss_cold COMP falls 22.3 ns after 1500 e. The production
-trim (`doc/trim_procedure.rst`) works on firing thresholds from S-curves instead.
+trim (`doc/trim_procedure.rst`) works on firing thresholds from S-curves instead. On 16 by 16
+channel models at tt (`make scurves`) it leaves 46.4 e rms from 314.6 e before trim, because one
+code step is about 140 e in firing threshold.
 
 ## Running it
 
@@ -111,6 +113,11 @@ run` on every configuration in `signoff/`, and the pending list):
 
 The sequence deck takes about 3 minutes of one core at a corner, and `make test` about 27 minutes
 on 8 cores (CI's run of this tree, with the model, the flow and the logic bench).
+
+`make scurves` runs S-curves and the production trim on 16 by 16 channel models at tt, with the
+pixels' spread from the trim bench's mismatch samples (about 17 minutes on 6 cores). It writes
+the code table, the S-curves and `build/scurves/summary.txt`, and `make plots` draws them for the
+datasheet.
 
 `make thresholds` tunes VTH at each corner so that the nominal channel fires at 1000 e at
 mid-code and writes `benches/thresholds.spice`. `make review` runs the cases that CI leaves
