@@ -366,13 +366,14 @@ def discriminator(environment, control, baseline, levels=()):
 
 
 def transistor_firing(sample, code, guess, wide):
-    """Firing threshold of the transistor channel at a code, first near the model's guess, then over wide in 2 e or less."""
+    """Firing threshold of the transistor channel at a code, first near the model's guess, then over
+    wide in 2 e or less; None when it lies outside wide."""
     for low, high, steps in ((guess - FIRING_SPAN_E, guess + FIRING_SPAN_E, FIRING_STEPS), (*wide, math.ceil(math.log2((wide[1] - wide[0]) / 2.0)))):
         low, high = round(low, 1), round(high, 1)
         fired = trim.bracketed(sample.run(trim.FIRING.format(code=code, low=f"{low:.1f}", high=f"{high:.1f}", steps=steps)), low, high)
         if fired is not None:
             return fired
-    raise RuntimeError(f"the firing threshold at code {code} lies outside {wide[0]} to {wide[1]} e")
+    return None
 
 
 def parameter_file(parameters):
@@ -456,13 +457,22 @@ def main():
 
     # TRANSISTOR FIRING THRESHOLDS
     fired = transistor_firing(sample, MID_CODE, model_threshold, trim.WIDE_BRACKET_E)
+    if fired is None:
+        raise RuntimeError(f"the firing threshold at mid-code lies outside {trim.WIDE_BRACKET_E[0]} to {trim.WIDE_BRACKET_E[1]} e")
+
+    # The side codes are compared only where both fire. A code that puts the threshold below the
+    # baseline holds COMP high and has no firing threshold, and the mid-code row must still be
+    # judged then (a DAC with a short bit does that at ss_cold).
     side = {code: trim.single(done.stdout, f"model_firing_code{code}_e") for code in SIDE_CODES}
-    side_fired = {code: transistor_firing(sample, code, side[code], SIDE_BRACKET_E) for code in SIDE_CODES}
+    side_fired = {code: transistor_firing(sample, code, max(side[code], 0.0), SIDE_BRACKET_E) for code in SIDE_CODES}
 
     print(f"threshold_error_e = {model_threshold - fired:.2f}")
     for code in SIDE_CODES:
-        print(f"threshold_error_code{code}_e = {side[code] - side_fired[code]:.2f}")
-        print(f"transistor_threshold_code{code}_e = {side_fired[code]:.2f}")
+        compared = side[code] >= 0 and side_fired[code] is not None
+        print(f"side_code{code}_compared = {int(compared)}")
+        if compared:
+            print(f"threshold_error_code{code}_e = {side[code] - side_fired[code]:.2f}")
+            print(f"transistor_threshold_code{code}_e = {side_fired[code]:.2f}")
     print(f"model_threshold_e = {model_threshold:.2f}")
     print(f"transistor_threshold_e = {fired:.2f}")
     print(f"model_op_threshold_e = {threshold_mid / gain:.2f}")

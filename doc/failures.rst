@@ -261,6 +261,13 @@ Pixel spread applied at the wrong place
   fast as the level. The level offset now takes the operating-point spread (225 e), and the
   comparator's own firing excess (89 e, correlation 0.37) is a separate charge offset.
 
+Model bench stopped by a planted DAC fault
+  With the DAC's 4-unit bit drawn with 2 units, code 4 at ss_cold put the transistor threshold
+  below the baseline, the firing search at that code found nothing and the bench exited, so
+  model_dac_dnl gave no value and the fault counted as not caught. The comparisons at codes 4
+  and 12 are now printed only where both the model and the transistors fire, with
+  side_code4_compared and side_code12_compared saying which.
+
 Trim refused on a curve at the bottom of the scan
   One code of one pixel fired near 0 e and read 57% at 0 e, then dipped below 50% further up,
   and the trim refused the whole matrix. The scan now starts at -500 e.
