@@ -130,8 +130,6 @@ module channel_model #(
         end
         low = 0.0;
         high = RANGE_E;
-        if (comp_edge_ns(low, level, 1'b0) >= 0.0)
-            high = low;
         repeat (SEARCH_STEPS) begin
             middle = (low + high) / 2.0;
             if (comp_edge_ns(middle, level, 1'b0) < 0.0)

@@ -29,8 +29,8 @@ module scurve_bench #(
     logic per_pixel;
 
     // PIXELS
-    // One channel_model per pixel with its own offset, DAC step and noise seed, each injected
-    // on strobe, with a task firing_charges that lists their firing charges, from a file that scripts/scurves.py writes.
+    // One channel_model per pixel with its own offsets, DAC step and noise seed, each injected
+    // on strobe, and a task firing_charges that lists them; scripts/scurves.py writes the file.
     `include "pixels.svh"
 
     task automatic setting(input string name, output real value);

@@ -25,6 +25,7 @@ SEED = 2026
 SCAN_E = (-500.0, 3000.0, 25.0)   # low, high, step; below zero for codes that fire near the baseline
 INJECTIONS = 100
 LEAST_SAMPLES = 10
+FIRING_LIMIT_E = 20000.0   # the model's firing search
 SAMPLE_FIGURES = ("untrimmed_e", "trimmed_e", "fired_trimmed_e", "range_above_mid_e")
 
 
@@ -151,6 +152,14 @@ def half_points(rows):
     return found
 
 
+def firing_spread(firing, target):
+    """(mean, sigma, rms about target) of the firing charges {channel: (code, charge)} of the
+    channels that fire, and how many do not (-1 for COMP high at rest, or beyond the search)."""
+    charges = [charge for _, charge in firing.values()]
+    fires = [charge for charge in charges if 0 <= charge < FIRING_LIMIT_E]
+    return spread(fires, target), len(charges) - len(fires)
+
+
 def read_firing(path, count):
     """{channel: (code, firing charge)} from the bench's firing list; every channel once."""
     lines = Path(path).read_text().splitlines()
@@ -245,8 +254,8 @@ def main():
     size = math.ceil(CODES / options.jobs)
     groups = [list(range(CODES))[start:start + size] for start in range(0, CODES, size)]
     with ThreadPoolExecutor(options.jobs) as pool:
-        runs = [pool.submit(scan, binary, work, f"codes_{number}", *[f"+first_code={code}" for code in group[:1]],
-                            *[f"+last_code={code}" for code in group[-1:]]) for number, group in enumerate(groups)]
+        runs = [pool.submit(scan, binary, work, f"codes_{number}", f"+first_code={group[0]}", f"+last_code={group[-1]}")
+                for number, group in enumerate(groups)]
         paths = [run.result() for run in runs]
     scurves = merged(paths, out / "scurves.csv")
 
@@ -258,8 +267,7 @@ def main():
     (work / "mid_codes.txt").write_text(f"{MID_CODE}\n" * (SIDE * SIDE))
 
     # TRIMMED MATRIX AND FIRING CHARGES
-    trimmed = scan(binary, work, "trimmed", f"+codes={work / 'trimmed_codes.txt'}", f"+firing={out / 'firing_trimmed.csv'}")
-    merged([trimmed], out / "trimmed_scurves.csv")
+    scan(binary, work, "trimmed", f"+codes={work / 'trimmed_codes.txt'}", f"+firing={out / 'firing_trimmed.csv'}").replace(out / "trimmed_scurves.csv")
     scan(binary, work, "mid", f"+codes={work / 'mid_codes.txt'}", f"+firing={out / 'firing_mid.csv'}")
     again = half_points(trim.read_scurves(out / "trimmed_scurves.csv", CODES))
     firing_trimmed = read_firing(out / "firing_trimmed.csv", SIDE * SIDE)
@@ -269,8 +277,8 @@ def main():
     before = spread(mid, TARGET_E)
     chosen = spread([result.table[channel][1] for channel in range(SIDE * SIDE)], TARGET_E)
     after = spread(again.values(), TARGET_E)
-    true_before = spread([charge for _, charge in firing_mid.values()], TARGET_E)
-    true_after = spread([charge for _, charge in firing_trimmed.values()], TARGET_E)
+    true_before, silent_before = firing_spread(firing_mid, TARGET_E)
+    true_after, silent_after = firing_spread(firing_trimmed, TARGET_E)
     codes = [code for code, _ in result.table.values()]
     (out / "thresholds.csv").write_text("channel,mid_code_e,code,trimmed_e,firing_mid_e,firing_trimmed_e\n" + "".join(
         f"{channel},{result.thresholds[channel].get(MID_CODE, math.nan):.1f},{result.table[channel][0]},{again[channel]:.1f},"
@@ -291,7 +299,9 @@ def main():
         f"trimmed_mean_e = {after[0]:.1f}",
         f"trimmed_sigma_e = {after[1]:.1f}",
         f"trimmed_rms_about_target_e = {after[2]:.1f}",
+        f"firing_untrimmed_silent = {silent_before}",
         f"firing_untrimmed_sigma_e = {true_before[1]:.1f}",
+        f"firing_trimmed_silent = {silent_after}",
         f"firing_trimmed_sigma_e = {true_after[1]:.1f}",
         f"firing_trimmed_mean_e = {true_after[0]:.1f}",
         f"codes = {min(codes)} to {max(codes)}",

@@ -123,6 +123,14 @@ class Results(unittest.TestCase):
         with self.assertRaises(scurves.ScurveError):
             scurves.spread([1000.0, math.nan], 1000)
 
+    def test_firing_spread_leaves_out_silent_channels(self):
+        firing = {0: (8, 900.0), 1: (8, -1.0), 2: (8, 1100.0), 3: (9, 40000.0)}
+        (mean, sigma, rms), silent = scurves.firing_spread(firing, 1000)
+        self.assertEqual(silent, 2)
+        self.assertAlmostEqual(mean, 1000)
+        self.assertAlmostEqual(sigma, statistics.stdev([900, 1100]))
+        self.assertAlmostEqual(rms, 100)
+
     def test_half_points(self):
         rows = [(0, 5, 900.0, 100, 20), (0, 5, 1000.0, 100, 70), (1, 9, 1100.0, 100, 90), (1, 9, 1000.0, 100, 10)]
         self.assertEqual({channel: round(value, 3) for channel, value in scurves.half_points(rows).items()}, {0: 960.0, 1: 1050.0})
