@@ -343,13 +343,13 @@ code from these S-curves, and a second scan at the chosen codes measures the res
      - 314.6 e
      - 46.4 e
    * - Firing charge dispersion without noise
-     - 320.7 e
+     - 315.0 e (255 pixels)
      - 45.8 e
    * - Codes chosen
      -
      - 2 to 15
 
-These come from the model (``make scurves`` on the tree of commit c13885b, 17 minutes on 6
+These come from the model (``make scurves`` on the tree of commit ec078f3, 17 minutes on 6
 cores). One pixel holds COMP high at mid-code and has no mid-code threshold. Codes 0 and 1 of
 most pixels do the same, and the trim reports them as outside the scan. The residual after trim
 is the code step in firing threshold (about 147 e in the model near 1000 e, 137 to 144 e on the
