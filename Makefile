@@ -2,10 +2,10 @@ SIGNOFF ?= signoff
 CONFIG := signoff/taypix.toml
 CORNERS := tt ss_cold ff_hot
 CROSSINGS := ss_hot ff_low_hot ff_low_cold ss_passives_low ff_passives_high
-CROSSING_BENCHES := sequence noise stability leakage preamp_block comparator_block test_buffer_block hit_logic_block
+CROSSING_BENCHES := sequence threshold noise stability leakage preamp_block comparator_block test_buffer_block hit_logic_block
 export TMPDIR ?= /tmp
 
-.PHONY: all sequence test unit signoff noise-schematic pending hit_logic check-generated thresholds review trim-ends mode-change crossings gds plots logic-params scurves clean
+.PHONY: all sequence test unit signoff noise-schematic pending hit_logic check-generated thresholds review trim-ends mode-change crossings mismatch-corners gds plots logic-params scurves clean
 
 all: check-generated
 
@@ -64,7 +64,7 @@ plots: gds
 	klayout -zz -r layout/csa_png.py -rd gds=build/gds/csa.gds -rd png=doc/csa_layout.png
 
 # RUNS OUTSIDE CI
-review: trim-ends mode-change crossings
+review: trim-ends mode-change crossings mismatch-corners
 
 trim-ends:
 	for corner in $(CORNERS); do $(SIGNOFF) sim $(CONFIG) trim_ends --corner $$corner || exit 1; done
@@ -75,6 +75,10 @@ mode-change:
 # Each crossing has its own corner in review/crossings.toml and its own tuned VTH.
 crossings:
 	for corner in ss_cold $(CROSSINGS); do $(SIGNOFF) sim review/crossings.toml $(CROSSING_BENCHES) --corner $$corner --out build/crossings/$$corner || exit 1; done
+
+# The trim bench's 40 samples at the slow and fast corners; CI runs them at tt only.
+mismatch-corners: gds
+	for corner in ss_cold ff_hot; do $(SIGNOFF) sim $(CONFIG) trim --corner $$corner --samples 40 --out build/mismatch/$$corner || exit 1; done
 
 clean:
 	rm -rf build

@@ -1,5 +1,5 @@
 .param iref_load=7u iref_boost=1u iref_sf=1.2u iref_kn=60n iref_kp=60n iref_stand=30n iref_slow=15n
-.param iref_pre=4u iref_dac=105n iref_comp=1u iref_buf=4u
+.param iref_pre=4u iref_comp=1u iref_buf=4u
 .param cdec=1p
 
 * REFERENCE DIODES

@@ -46,6 +46,11 @@ RCALL vcal_lo_src vcal_lo 50
 .meas tran down1 when v(xch.comp)={vdd/2} fall=1 from={tq1-1n}
 .meas tran back2 when v(xch.out)=v(vth) rise=1 from={tq1+tclk+1n}
 
+* KICK ON THE THRESHOLD LINE
+* VTH is one line for a whole column, so its dip under the 8000 e pulse moves every pixel's threshold.
+.meas tran vthrest find v(vth) at={tq1+tclk-1n}
+.meas tran vthlow min v(vth) from={tq1+tclk} to={tq1+2*tclk}
+
 * BASELINE BEFORE CROSSING 4
 .meas tran base0 find v(xch.out) at={tq1-1n}
 .meas tran base4 find v(xch.out) at={tq1+3*tclk-1n}
@@ -64,6 +69,7 @@ RCALL vcal_lo_src vcal_lo 50
 .meas tran fire1500_ns param='(up1 - tq1)*1e9'
 .meas tran clear1500_ns param='(down1 - tq1)*1e9'
 .meas tran baseline4_mv param='(base4 - base0)*1e3'
+.meas tran vth_kick_mv param='(vthrest - vthlow)*1e3'
 .meas tran q1_e param='abs(qs1)/qe'
 .meas tran q2_e param='abs(qs2)/qe'
 .meas tran q3_e param='abs(qs3)/qe'

@@ -14,9 +14,11 @@ MID_CODE = 8
 COARSE_CODES = (0, MID_CODE, CODES - 1)
 FINE_WINDOW_V = 0.006
 FIRING_SPAN_E = 160
-FIRING_STEPS = 6
+FIRING_STEPS = 8
 WIDE_BRACKET_E = (500, 1500)
-WIDE_STEPS = 8
+WIDE_STEPS = 9
+UNTRIMMED_BRACKET_E = (0, 2500)
+UNTRIMMED_STEPS = 11
 
 STIMULUS = """
 .param qinj=1000 tinj=20n
@@ -37,15 +39,22 @@ START = """
 set num_threads=1
 op
 let baseline = v(xch.out)
-print baseline
+let baseline_offset = v(xch.out) - v(vref)
+print baseline baseline_offset
 """
 
+# The charge that flows through C_inj, against the 1000 e the bench asked for, is this sample's
+# injection error; every threshold is printed in true charge and, as "_nominal", in the asked charge.
 GAIN = """
+save all @c.xch.xinj.xcinj.c1[i]
 tran 0.05n 60n
 meas tran base find v(xch.out) at=19n
 meas tran peak min v(xch.out) from=20n to=60n
+meas tran charge_c integ @c.xch.xinj.xcinj.c1[i] from=19n to=60n
 let gain = (base - peak)/1000
-print gain
+let charge_ratio = abs(charge_c)/(1000*1.602177e-19)
+print gain charge_ratio
+save all
 """
 
 # VTH climbs from tramp0 to tramp1 with the CSA at rest; how far it climbed from its own
@@ -62,6 +71,9 @@ meas tran vnominal_{code} find v(vth) at=0.9u
 meas tran vtrip_{code} find v(vth) when v(xch.comp)=0.8 rise=1 from=1.01u
 """
 
+# IN-TIME FIRING
+# The charge arrives at 5 ns, 5 ns after a CLK edge, and the crossing ends 20 ns later; a rise of COMP
+# counts only within 19 ns of the arrival, which leaves the HIT flop its setup time.
 FIRING = """
 alterparam code = {code}
 alterparam tinj = 5n
@@ -72,8 +84,8 @@ repeat {steps}
   set midv = "$&mid"
   alterparam qinj = $midv
   reset
-  tran 0.05n 35n
-  meas tran cmax max v(xch.comp) from=5n to=35n
+  tran 0.05n 24.5n
+  meas tran cmax max v(xch.comp) from=5n to=24n
   if cmax gt 0.8
     set hi = "$midv"
   else
@@ -178,6 +190,35 @@ class Sample:
         return log
 
 
+def firing(sample, code, guess, wide=WIDE_BRACKET_E):
+    """In-time firing threshold of a code in asked charge, bisected around guess, then once over wide."""
+    for low, high, steps in ((guess - FIRING_SPAN_E, guess + FIRING_SPAN_E, FIRING_STEPS), (*wide, WIDE_STEPS)):
+        low, high = round(low, 1), round(high, 1)
+        found = bracketed(sample.run(FIRING.format(code=code, low=f"{low:.1f}", high=f"{high:.1f}", steps=steps)), low, high)
+        if found is not None:
+            return found
+    raise RuntimeError(f"the firing threshold at code {code} lies outside {wide[0]} to {wide[1]} e")
+
+
+def production_code(measure, predicted, target):
+    """The code whose firing threshold lies nearest target, and every threshold measured on the way.
+
+    measure(code) gives a code's firing threshold and predicted is {code: estimate} for every code.
+    Thresholds rise with the code, so once the nearest measured code has its neighbour on the far
+    side of the target measured, no other code can be nearer.
+    """
+    measured = {}
+    code = nearest_code(predicted, target)
+    while code not in measured:
+        measured[code] = measure(code)
+        best = nearest_code(measured, target)
+        step = 1 if measured[best] < target else -1
+        code = best + step if 0 <= best + step < CODES else best
+        if code in measured:
+            code = best
+    return nearest_code(measured, target), measured
+
+
 def main():
     sample = Sample(os.environ)
     aim = target(os.environ.get("SIGNOFF_PVT", "0"))
@@ -186,8 +227,11 @@ def main():
     # 40 mV/us over the whole range at three codes, to place the fine ramps.
     log = sample.run(GAIN + "".join(ramp(code, -0.04, 0.088, 4e4) for code in COARSE_CODES))
     gain = single(log, "gain")
+    ratio = single(log, "charge_ratio")
     if gain <= 0:
         raise RuntimeError(f"the charge gain is not positive: {gain}")
+    if not 0.8 < ratio < 1.2:
+        raise RuntimeError(f"the charge through C_inj is {ratio:.4f} times the charge asked for")
     coarse = ramp_thresholds(log, COARSE_CODES, gain)
 
     # FINE THRESHOLDS
@@ -203,33 +247,54 @@ def main():
         code = nearest_code(fine, aim)
         wanted = {number for number in (code - 1, code + 1) if 0 <= number < CODES and number not in fine}
 
-    # FIRING THRESHOLD AT THE CHOSEN CODE
+    # FIRING AT MID-CODE
     # The nominal channel fires at FIRING_E where its operating-point threshold is the target, so
-    # the bisection starts around the same gap above this sample's threshold, and widens once if
-    # the answer lies at an end.
-    predicted = fine[code] + FIRING_E - aim
-    fired = None
-    for low, high, steps in ((predicted - FIRING_SPAN_E, predicted + FIRING_SPAN_E, FIRING_STEPS), (*WIDE_BRACKET_E, WIDE_STEPS)):
-        low, high = round(low, 1), round(high, 1)
-        fired = bracketed(sample.run(FIRING.format(code=code, low=f"{low:.1f}", high=f"{high:.1f}", steps=steps)), low, high)
-        if fired is not None:
-            break
-    if fired is None:
-        raise RuntimeError(f"the firing threshold at code {code} lies outside {WIDE_BRACKET_E[0]} to {WIDE_BRACKET_E[1]} e")
+    # each search starts around the same gap above this sample's threshold.
+    gap = FIRING_E - aim
+    fired = {MID_CODE: firing(sample, MID_CODE, fine[MID_CODE] + gap, UNTRIMMED_BRACKET_E)}
+
+    # PRODUCTION TRIM
+    # Codes are chosen as a probe station chooses them, on the in-time firing threshold in asked
+    # charge, nearest FIRING_E. This sample's own firing excess at mid-code places the searches.
+    excess = fired[MID_CODE] - fine[MID_CODE]
+    predicted = {number: fine.get(number, interpolated(coarse, number)) + excess for number in range(CODES)}
+
+    def measure(number):
+        if number not in fired:
+            fired[number] = firing(sample, number, predicted[number])
+        return fired[number]
+
+    production, _ = production_code(measure, predicted, FIRING_E)
+
+    # FIRING AT THE OPERATING-POINT CODE
+    measure(code)
 
     print(f"gain_uv_per_e = {gain * 1e6:.4f}")
+    print(f"baseline_mv = {single(log, 'baseline_offset') * 1e3:.4f}")
+    print(f"charge_ratio = {ratio:.5f}")
     for number in COARSE_CODES:
-        print(f"coarse_code{number}_e = {coarse[number]:.2f}")
-    print(f"lsb_e = {(coarse[CODES - 1] - coarse[0]) / (CODES - 1):.3f}")
-    print(f"range_below_mid_e = {coarse[MID_CODE] - coarse[0]:.2f}")
-    print(f"range_above_mid_e = {coarse[CODES - 1] - coarse[MID_CODE]:.2f}")
+        print(f"coarse_code{number}_e = {coarse[number] * ratio:.2f}")
+    print(f"lsb_e = {(coarse[CODES - 1] - coarse[0]) * ratio / (CODES - 1):.3f}")
+    print(f"range_below_mid_e = {(coarse[MID_CODE] - coarse[0]) * ratio:.2f}")
+    print(f"range_above_mid_e = {(coarse[CODES - 1] - coarse[MID_CODE]) * ratio:.2f}")
     print(f"target_e = {aim:.2f}")
     print(f"code = {code}")
     print(f"code_at_end = {int(code in (0, CODES - 1))}")
-    print(f"untrimmed_e = {fine[MID_CODE]:.3f}")
-    print(f"trimmed_e = {fine[code]:.3f}")
-    print(f"fired_trimmed_e = {fired:.2f}")
-    print(f"fired_minus_target_e = {fired - FIRING_E:.2f}")
+    print(f"untrimmed_e = {fine[MID_CODE] * ratio:.3f}")
+    print(f"untrimmed_nominal_e = {fine[MID_CODE]:.3f}")
+    print(f"trimmed_e = {fine[code] * ratio:.3f}")
+    print(f"trimmed_nominal_e = {fine[code]:.3f}")
+    print(f"fired_untrimmed_e = {fired[MID_CODE] * ratio:.2f}")
+    print(f"fired_untrimmed_nominal_e = {fired[MID_CODE]:.2f}")
+    print(f"fired_untrimmed_over_range = {fired[MID_CODE] / (coarse[CODES - 1] - coarse[MID_CODE]):.4f}")
+    print(f"fired_trimmed_e = {fired[code] * ratio:.2f}")
+    print(f"fired_trimmed_nominal_e = {fired[code]:.2f}")
+    print(f"fired_minus_target_e = {fired[code] - FIRING_E:.2f}")
+    print(f"production_code = {production}")
+    print(f"production_code_at_end = {int(production in (0, CODES - 1))}")
+    print(f"production_e = {fired[production] * ratio:.2f}")
+    print(f"production_nominal_e = {fired[production]:.2f}")
+    print(f"production_codes_searched = {len(fired)}")
 
 
 if __name__ == "__main__":

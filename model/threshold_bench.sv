@@ -15,10 +15,17 @@ module threshold_bench;
     real worst_fall = 0.0;
     logic [3:0] side_codes [0:1] = '{4'd4, 4'd12};
     real excess_e [0:6] = '{0.7, 3.0, 11.0, 45.0, 180.0, 700.0, 3000.0};  // between table points
+    localparam real IN_TIME_NS = 19.0;  // HIT flop setup before the edge that ends the crossing
 
     channel_model dut (.CLK(clk), .RST_N(rst_n), .EN(en), .TRIM(trim), .COMP(comp), .HIT(hit));
 
     always #12.5 clk = ~clk;
+
+    function automatic logic in_time(input real charge_e);
+        real delay;
+        delay = dut.delay_ns(charge_e);
+        return delay >= 0.0 && delay <= IN_TIME_NS;
+    endfunction
 
     task automatic crossing(input real charge_e, input logic expected, input string name);
         @(posedge clk);
@@ -35,13 +42,13 @@ module threshold_bench;
         // THRESHOLD
         low = 0.0;
         high = 20000.0;
-        if (dut.delay_ns(high) < 0.0) begin
+        if (!in_time(high)) begin
             $display("FAIL no firing below %0.0f e", high);
             $finish;
         end
         repeat (40) begin
             middle = (low + high) / 2.0;
-            if (dut.delay_ns(middle) < 0.0)
+            if (!in_time(middle))
                 low = middle;
             else
                 high = middle;

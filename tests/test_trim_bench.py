@@ -92,5 +92,58 @@ class Bracketed(unittest.TestCase):
             trim_bench.bracketed("fire_low = 1012.5\n", 900.0, 1100.0)
 
 
+class ProductionCode(unittest.TestCase):
+    def search(self, thresholds, target=1000, offset=0):
+        asked = []
+
+        def measure(code):
+            asked.append(code)
+            return thresholds[code]
+
+        predicted = {code: value + offset for code, value in enumerate(thresholds)}
+        code, measured = trim_bench.production_code(measure, predicted, target)
+        return code, measured, asked
+
+    def test_known_code(self):
+        code, measured, _ = self.search([600 + 50 * code for code in range(16)], 1030)
+        self.assertEqual(code, 9)
+        self.assertEqual(set(measured), {9, 8})
+
+    def test_prediction_off_by_two_codes(self):
+        thresholds = [600 + 50 * code for code in range(16)]
+        code, _, asked = self.search(thresholds, 1000, offset=-100)
+        self.assertEqual(code, 8)
+        self.assertEqual(asked[0], 10)
+
+    def test_unequal_distances_both_orders(self):
+        thresholds = [500 + 100 * code for code in range(16)]
+        thresholds[5], thresholds[6] = 980, 1030
+        self.assertEqual(self.search(thresholds)[0], 5)
+        thresholds[5], thresholds[6] = 970, 1020
+        self.assertEqual(self.search(thresholds)[0], 6)
+
+    def test_clipped_at_top_code(self):
+        code, measured, _ = self.search([100 + 20 * code for code in range(16)])
+        self.assertEqual(code, 15)
+        self.assertNotIn(16, measured)
+
+    def test_clipped_at_code_zero(self):
+        code, _, _ = self.search([1500 + 20 * code for code in range(16)])
+        self.assertEqual(code, 0)
+
+    def test_garbled_threshold_fails(self):
+        thresholds = [600 + 50 * code for code in range(16)]
+        thresholds[8] = float("nan")
+        with self.assertRaises(ValueError):
+            self.search(thresholds)
+
+
+class FiringBlock(unittest.TestCase):
+    def test_in_time_window(self):
+        block = trim_bench.FIRING.format(code=8, low="900.0", high="1100.0", steps=8)
+        self.assertIn("alterparam tinj = 5n", block)
+        self.assertIn("from=5n to=24n", block)
+
+
 if __name__ == "__main__":
     unittest.main()
