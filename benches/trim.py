@@ -15,10 +15,8 @@ COARSE_CODES = (0, MID_CODE, CODES - 1)
 FINE_WINDOW_V = 0.006
 FIRING_SPAN_E = 160
 FIRING_STEPS = 8
-WIDE_BRACKET_E = (500, 1500)
-WIDE_STEPS = 9
-UNTRIMMED_BRACKET_E = (0, 2500)
-UNTRIMMED_STEPS = 11
+WIDE_BRACKET_E = (0, 2500)
+WIDE_STEPS = 11
 
 STIMULUS = """
 .param qinj=1000 tinj=20n
@@ -190,14 +188,17 @@ class Sample:
         return log
 
 
-def firing(sample, code, guess, wide=WIDE_BRACKET_E):
-    """In-time firing threshold of a code in asked charge, bisected around guess, then once over wide."""
-    for low, high, steps in ((guess - FIRING_SPAN_E, guess + FIRING_SPAN_E, FIRING_STEPS), (*wide, WIDE_STEPS)):
+def firing(sample, code, guess):
+    """In-time firing threshold of a code in asked charge, bisected around guess, then once over
+    WIDE_BRACKET_E; (threshold, clipped), where a code that fires at the bracket's bottom or not
+    by its top is given that end and clipped is true."""
+    for low, high, steps in ((guess - FIRING_SPAN_E, guess + FIRING_SPAN_E, FIRING_STEPS), (*WIDE_BRACKET_E, WIDE_STEPS)):
         low, high = round(low, 1), round(high, 1)
-        found = bracketed(sample.run(FIRING.format(code=code, low=f"{low:.1f}", high=f"{high:.1f}", steps=steps)), low, high)
+        log = sample.run(FIRING.format(code=code, low=f"{low:.1f}", high=f"{high:.1f}", steps=steps))
+        found = bracketed(log, low, high)
         if found is not None:
-            return found
-    raise RuntimeError(f"the firing threshold at code {code} lies outside {wide[0]} to {wide[1]} e")
+            return found, False
+    return (float(WIDE_BRACKET_E[0]) if single(log, "fire_high") < WIDE_BRACKET_E[1] else float(WIDE_BRACKET_E[1])), True
 
 
 def production_code(measure, predicted, target):
@@ -251,23 +252,26 @@ def main():
     # The nominal channel fires at FIRING_E where its operating-point threshold is the target, so
     # each search starts around the same gap above this sample's threshold.
     gap = FIRING_E - aim
-    fired = {MID_CODE: firing(sample, MID_CODE, fine[MID_CODE] + gap, UNTRIMMED_BRACKET_E)}
+    fired, clipped = {}, set()
+
+    def measure(number, guess):
+        if number not in fired:
+            fired[number], at_end = firing(sample, number, guess)
+            if at_end:
+                clipped.add(number)
+        return fired[number]
+
+    measure(MID_CODE, fine[MID_CODE] + gap)
 
     # PRODUCTION TRIM
     # Codes are chosen as a probe station chooses them, on the in-time firing threshold in asked
     # charge, nearest FIRING_E. This sample's own firing excess at mid-code places the searches.
     excess = fired[MID_CODE] - fine[MID_CODE]
     predicted = {number: fine.get(number, interpolated(coarse, number)) + excess for number in range(CODES)}
-
-    def measure(number):
-        if number not in fired:
-            fired[number] = firing(sample, number, predicted[number])
-        return fired[number]
-
-    production, _ = production_code(measure, predicted, FIRING_E)
+    production, _ = production_code(lambda number: measure(number, predicted[number]), predicted, FIRING_E)
 
     # FIRING AT THE OPERATING-POINT CODE
-    measure(code)
+    measure(code, predicted[code])
 
     print(f"gain_uv_per_e = {gain * 1e6:.4f}")
     print(f"baseline_mv = {single(log, 'baseline_offset') * 1e3:.4f}")
@@ -295,6 +299,7 @@ def main():
     print(f"production_e = {fired[production] * ratio:.2f}")
     print(f"production_nominal_e = {fired[production]:.2f}")
     print(f"production_codes_searched = {len(fired)}")
+    print(f"codes_clipped = {len(clipped)}")
 
 
 if __name__ == "__main__":
