@@ -83,6 +83,38 @@ let cinp_ff = 1e15*imag((v(sourcep)-v(inp))/34e3/v(inp))/(2*pi*100e6)
 let cinn_ff = 1e15*imag((v(sourcen)-v(inn))/34e3/v(inn))/(2*pi*100e6)
 print cinp_ff cinn_ff
 
+* CURRENT WITH COMP HIGH
+* The sweep comes down from 100 mV above the trip point in 1 mV steps, so COMP is high at every point,
+* and points 80, 90, 95, 98 and 99 are 20, 10, 5, 2 and 1 mV of overdrive.
+let restpoint = $tripvolts - 0.1
+set restvolts = "$&restpoint"
+alterparam trip = $restvolts
+reset
+op
+let supply_rest_ua = -1e6*i(vsupply)
+let out_rest_v = v(out)
+set restamps = "$&supply_rest_ua"
+print supply_rest_ua out_rest_v
+alterparam trip = 0
+reset
+let firedstart = $tripvolts + 0.1
+let firedstop = $tripvolts + 0.0005
+set firedstartvolts = "$&firedstart"
+set firedstopvolts = "$&firedstop"
+dc vtrip $firedstartvolts $firedstopvolts -0.001
+let supply_sweep = -1e6*i(vsupply)
+let high_20mv = supply_sweep[80]
+let high_10mv = supply_sweep[90]
+let high_5mv = supply_sweep[95]
+let high_2mv = supply_sweep[98]
+let high_1mv = supply_sweep[99]
+let out_high_1mv_v = v(out)[99]
+let high_max = max(max(max(high_20mv, high_10mv), max(high_5mv, high_2mv)), high_1mv)
+let high_current_ratio = high_max/$restamps
+print high_20mv high_10mv high_5mv high_2mv high_1mv out_high_1mv_v high_current_ratio
+alterparam trip = $tripvolts
+reset
+
 * DELAYS
 tran 0.1n 3020n
 let half = v(half)[0]

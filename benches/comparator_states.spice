@@ -1,0 +1,51 @@
+comparator resting states
+
+* SUPPLIES
+vsupply vdd 0 {vdd}
+vcolumn vddc 0 {vdd}
+vhalf half 0 {vdd/2}
+
+* COLUMN STAND-IN
+xref vb vb vddc vddc sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+iref vb 0 1u
+
+* PREAMP STAND-IN
+vcommon common 0 {pvt == 1 ? 0.82 : pvt == 2 ? 0.73 : 0.77}
+vdiff diff 0 dc 0
+epos sourcep common diff 0 0.5
+eneg sourcen common diff 0 -0.5
+rpos sourcep inp 34k
+rneg sourcen inn 34k
+
+* DEVICE UNDER TEST
+xdut inp inn out vb vdd 0 comparator
+cload out 0 10f
+
+.control
+save v(out) v(diff) v(half)
+
+* SWEEPS FROM BOTH SIDES
+* Each point starts from the last one, so each sweep keeps its state for as long as the circuit can.
+dc vdiff -60m 60m 50u
+let half = v(half)[0]
+let upward = v(out) gt half
+set upplot = $curplot
+dc vdiff 60m -60m -50u
+let downward = v(out) gt half
+
+* The downward sweep is stored in reverse order, so point k of one is point n - 1 - k of the other.
+let points = length(downward)
+let differ = 0
+let index = 0
+while index < points
+  let differ = differ + abs({$upplot}.upward[index] - downward[points - 1 - index])
+  let index = index + 1
+end
+let states_differ_mv = 0.05*differ
+let highup = mean({$upplot}.upward)*points
+let highdown = mean(downward)*points
+let hysteresis_mv = 0.05*(highdown - highup)
+let trip_mv = 60 - 0.05*highup
+print states_differ_mv hysteresis_mv trip_mv
+.endc
+.end
