@@ -133,6 +133,27 @@ Operating points that needed gmin stepping at every point
   each Newton solve fall back to gmin stepping. Thresholds are now read from a transient in
   which VTH climbs at 4 mV/us, which lands within 0.1 mV of the DC trip point.
 
+Firing searches that took late edges
+  The trim search counted a COMP rise up to 30 ns after the charge and the threshold and tune
+  benches up to 40 ns, while the crossing ends 20 ns after the charge. Every firing search now
+  counts a rise only within 19 ns of the charge, which leaves the HIT flop its setup time.
+
+A pixel that fires 940 e above its operating-point threshold
+  With the in-time window the trim bench's sample 18 at tt fired at 2400 e at mid-code, against
+  1460 e in operating points, and its search stopped at the top of a 500 to 1500 e bracket.
+  Every firing search now falls back to 0 to 2500 e, and a code that fires at either end there
+  is counted in codes_clipped.
+
+Arrival shift read just after a release
+  The first arrival deck released RST_N 80 ns before the charge and read its thresholds about
+  140 e low, because the baseline is still about 4 mV off its settled value then. The deck now
+  starts settled with RST_N high; the edges before the charge clear both latches.
+
+Search results lost between transients
+  Vectors made with let belong to the plot that is current, and each transient makes a new
+  one, so results kept across a loop of transients were gone by the end. The decks keep them
+  in the const plot or as control variables.
+
 Preamp and trim DAC
 -------------------
 
@@ -153,6 +174,28 @@ DAC switches and steps
 Preamp tail headroom with a narrow pair
   Narrowing the pair to 15/0.37 for a faster pole (1.56 to 1.13 ns) left the tail 20 mV above
   VDSAT at ss_cold. The pair is 22/0.37 and the tail W/L 40, for 59 mV.
+
+Cascodes on VSS
+  PMOS cascodes with their gates on VSS ran in strong inversion (VDSAT about 170 mV, gm about
+  16 uS), so the pair's drain node made a second pole and the pole stayed at 1.2 to 1.4 ns. The
+  cascodes are lvt with their gates on the common-mode node, for 0.67 to 0.98 ns.
+
+A pair large enough for 2 mV
+  A 48/0.35 pair (16.8 um2) put 38 to 49 fF on the CSA output and the fast loop fell from 53.1 to
+  43.0 degrees at tt. The pair stays near the old area (8.4 um2, 2.8 mV rms).
+
+Gain against pole
+  Gain of 2 and a pole of 1 ns could not both be had at 4 uA: the pfet's gm/Id of about 17 /V
+  and about 16 fF on each output allow gain over pole of about 2 /ns at tt and 1.65 /ns at
+  ss_hot. The loads were chosen for the pole, so the gain is 1.3 to 1.9.
+
+Stale stand-in in the preamp bench
+  The block bench fed the 40/1 tail from a 16/1 diode, so it ran at 10 uA (gain 4.4, output
+  common mode 1.07 V). The stand-in is now the column's 40/1 at 4 uA.
+
+Comparator tail after the output common mode fell
+  A 10/1 common-mode diode put the preamp's output at 0.81 V at ss_cold, which left the
+  comparator's tail 44 mV above VDSAT. A 6/1 diode raises it to 0.84 V and the margin to 65 mV.
 
 Comparator
 ----------
@@ -210,6 +253,13 @@ Output high at ff_hot
   the driver's switching point, so COMP sits at 1.80 V and the comparator draws about 14 uA
   instead of 3.8 uA for the length of a hit. A longer clamp (L 0.7) cures it but slows the
   ss_cold release. Open.
+
+Diode loads for speed
+  An lvt pair on lvt diode loads with a weaker cross-coupled pair, and copies of both diode
+  currents into the output, cleared 1500 e in 17.1 ns at ss_cold and drew at most 1.3 times its
+  resting current with COMP high, but its small loads left 28 mV rms of offset. On large inputs
+  the cross pair first drove the idle load to VDD (12 to 13 ns), and a copy stage with a gain of
+  about 100 let SECOND settle between the rails. Not kept (doc/attempts).
 
 Hit logic
 ---------
