@@ -29,19 +29,30 @@ XMPB VSS KG TP VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58
 XMPT TP VB_KP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ 60 nA
 
 * SLOW LOOP
-XMSA DS VREF TS VDD sky130_fd_pr__pfet_01v8_lvt w=3 l=6 ad=0.87 as=0.87 pd=6.58 ps=6.58   $ 18 um2, sets most of the baseline offset
-XMSB SO SL TS VDD sky130_fd_pr__pfet_01v8_lvt w=3 l=6 ad=0.87 as=0.87 pd=6.58 ps=6.58
-XMSD DS DS VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58   $ 8 um2, small enough to charge in 1 us at power-up
-XMSM SO DS VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMST TS VB_SLOW VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ 15 nA, slews C_I at 6e4 V/s
+* The pair's SL gate sits behind 330 kOhm of poly, so its 130 fF of gate charges off OUT at
+* about 4 MHz, above the slow loop and below the fast one.
+XRSL1 SL SF1 VSS sky130_fd_pr__res_high_po w=0.35 l=59   $ 55 kOhm a segment, 6 in series
+XRSL2 SF1 SF2 VSS sky130_fd_pr__res_high_po w=0.35 l=59
+XRSL3 SF2 SF3 VSS sky130_fd_pr__res_high_po w=0.35 l=59
+XRSL4 SF3 SF4 VSS sky130_fd_pr__res_high_po w=0.35 l=59
+XRSL5 SF4 SF5 VSS sky130_fd_pr__res_high_po w=0.35 l=59
+XRSL6 SF5 SF VSS sky130_fd_pr__res_high_po w=0.35 l=59
+XMSA DS VREF TS VDD sky130_fd_pr__pfet_01v8 w=25 l=2.4 ad=7.25 as=7.25 pd=50.58 ps=50.58   $ 60 um2 of regular Vt for 1.1 mV; W/L 10 keeps the tail 95 mV above VDSAT at ss_cold
+XMSB SO SF TS VDD sky130_fd_pr__pfet_01v8 w=25 l=2.4 ad=7.25 as=7.25 pd=50.58 ps=50.58
+XMSD DS DS VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=16 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ 16 um2 at W/L 1/16, where its gm is that of the pair; 150 fF on DS charges in 2 us
+XMSM SO DS VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=16 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMST TS VB_SLOW VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58   $ 38 nA, slews C_I at 6e4 V/s and charges DS in 2 us
+* While RST_N is low both mirror devices are diodes and the whole tail charges DS, so the
+* mirror's 150 fF of gate is at its own bias well before the release.
+XMSX DS RST SO VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42   $ minimum switch, 0.1 fC onto DS at the release
 
 * SETTLING AMPLIFIER
-* Runs only while RST_N is low, at 30 times the current of the slow amplifier, which keeps
-* its own bias throughout, so its mirror has nothing to relax at the release.
+* Runs only while RST_N is low, at about ten times the current of the slow amplifier, which
+* keeps its own bias throughout but stays off the integrator until the release.
 XMRT RB VB_SLOW VDD VDD sky130_fd_pr__pfet_01v8_lvt w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58   $ about 30 units, short to keep VB_SLOW light
 XMRS TR RST_N RB VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMRA DR VREF TR VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58   $ 16 um2: the offset left for the slow loop after the release
-XMRB SR SL TR VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMRA DR VREF TR VDD sky130_fd_pr__pfet_01v8_lvt w=6 l=6 ad=1.74 as=1.74 pd=12.58 ps=12.58   $ 36 um2: the step the slow loop takes over at the release; its gate is most of the load on OUT
+XMRB SR SL TR VDD sky130_fd_pr__pfet_01v8_lvt w=6 l=6 ad=1.74 as=1.74 pd=12.58 ps=12.58
 XMRD DR DR VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58   $ 16 um2, as the pair
 XMRM SR DR VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMIP RST RST_N VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
@@ -51,8 +62,9 @@ XMRW SE RST SG VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26
 XMRX SG RST_N SG VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42   $ half-size dummy takes back the switch's charge
 
 * INTEGRATOR AND SINK
-XMEN SO EN SG VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42   $ opens while EN is low, C_I holds
-XCI SG VSS sky130_fd_pr__cap_mim_m3_1 w=11 l=11   $ C_I 250 fF
+XMER SO RST_N SN VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42   $ slow amplifier off C_I while RST_N is low
+XMEN SN EN SG VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42   $ opens while EN is low, C_I holds
+XCI SG VSS sky130_fd_pr__cap_mim_m3_1 w=17.3 l=17.3   $ C_I 600 fF, sized with the tail for the slew
 XMK IN SG VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ leakage sink
 XMST2 IN VB_STAND VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=16 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ 30 nA standing: the sink gm at zero leakage sets the settling after the release
 .ends csa

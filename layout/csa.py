@@ -20,15 +20,15 @@ DEVICES = {
     "MPA": ("pfet_lvt", "IN", "VREF", "TP", 1, 0.5),
     "MPB": ("pfet_lvt", "VSS", "KG", "TP", 1, 0.5),
     "MPT": ("pfet_lvt", "TP", "VB_KP", "VDD", 1, 4),
-    "MSA": ("pfet_lvt", "DS", "VREF", "TS", 3, 6),
-    "MSB": ("pfet_lvt", "SO", "SL", "TS", 3, 6),
-    "MSD": ("nfet", "DS", "DS", "VSS", 2, 4),
-    "MSM": ("nfet", "SO", "DS", "VSS", 2, 4),
-    "MST": ("pfet_lvt", "TS", "VB_SLOW", "VDD", 1, 4),
+    "MSA": ("pfet", "DS", "VREF", "TS", 25, 2.4),
+    "MSB": ("pfet", "SO", "SF", "TS", 25, 2.4),
+    "MSD": ("nfet", "DS", "DS", "VSS", 1, 16),
+    "MSM": ("nfet", "SO", "DS", "VSS", 1, 16),
+    "MST": ("pfet_lvt", "TS", "VB_SLOW", "VDD", 4, 4),
     "MRT": ("pfet_lvt", "RB", "VB_SLOW", "VDD", 10, 1),
     "MRS": ("pfet", "TR", "RST_N", "RB", 1, 0.15),
-    "MRA": ("pfet_lvt", "DR", "VREF", "TR", 4, 4),
-    "MRB": ("pfet_lvt", "SR", "SL", "TR", 4, 4),
+    "MRA": ("pfet_lvt", "DR", "VREF", "TR", 6, 6),
+    "MRB": ("pfet_lvt", "SR", "SL", "TR", 6, 6),
     "MRD": ("nfet", "DR", "DR", "VSS", 4, 4),
     "MRM": ("nfet", "SR", "DR", "VSS", 4, 4),
     "MIP": ("pfet", "RST", "RST_N", "VDD", 0.42, 0.15),
@@ -36,17 +36,26 @@ DEVICES = {
     "MRE": ("nfet", "SR", "EN", "SE", 0.42, 0.5),
     "MRW": ("nfet", "SE", "RST", "SG", 0.84, 0.15),
     "MRX": ("nfet", "SG", "RST_N", "SG", 0.42, 0.15),
-    "MEN": ("nfet", "SO", "EN", "SG", 0.42, 0.5),
+    "MSX": ("nfet", "DS", "RST", "SO", 0.42, 0.15),
+    "MER": ("nfet", "SO", "RST_N", "SN", 0.42, 0.5),
+    "MEN": ("nfet", "SN", "EN", "SG", 0.42, 0.5),
     "MK": ("nfet", "IN", "SG", "VSS", 1, 4),
     "MST2": ("pfet_lvt", "IN", "VB_STAND", "VDD", 1, 16),
 }
 
 # name: top plate, bottom plate, w, l
 CAPS = {
-    "CI": ("SG", "VSS", 11, 11),
+    "CI": ("SG", "VSS", 17.3, 17.3),
     "CY": ("Y", "VSS", 1.5, 1.5),
     "CF": ("IN", "CFB", 1.5, 1.5),
 }
+
+# SL FILTER (circuits/csa.spice): terminals of each res_high_po segment, w, l
+RESISTORS = [("SL", "SF1"), ("SF1", "SF2"), ("SF2", "SF3"), ("SF3", "SF4"), ("SF4", "SF5"),
+             ("SF5", "SF")]
+RES_W, RES_L = 0.35, 59
+RES_HEAD = 2.16         # slot contact 2.0 long with 0.08 of poly around it
+RES_PITCH = 1.0         # slot contacts at least 0.51 apart
 
 # FLOORPLAN
 # Each island is one diffusion: (fingers left to right, net of its leftmost source/drain).
@@ -63,13 +72,14 @@ N_ROW = [
     (["MCC"], "VSS"),
     (["M6"], "OUT"),
     (["MNT"], "TN"),
-    (["MEN"], "SO"),
+    (["MER", "MEN"], "SO"),
     # Each gate pad stands right of its island, so the switch's RST pad and its dummy's
     # RST_N pad each sit beside one SG contact, and their couplings into SG cancel.
     (["MRW"], "SG"),
     (["MRX"], "SG"),
     (["MRE"], "SE"),
     (["MIN"], "RST"),
+    (["MSX"], "DS"),
     (["D"], "MSD"),
     (["MSD", "MSM", "MSM", "MSD"], "DS"),
     (["D"], "MSD"),
@@ -86,9 +96,9 @@ P_ROW = [
     (["MST2"], "IN"),
     (["MPT"], "TP"),
     (["D"], "MSA"),
-    (["MSA", "MSB", "MSB", "MSA"], "DS"),
+    (["MSA", "MSB", "MSB", "MSA"] * 5, "DS"),
     (["D"], "MSA"),
-    (["MST"], "TS"),
+    (["MST", "MST"], "TS"),
     (["D"], "MRA"),
     (["MRA", "MRB", "MRB", "MRA"], "DR"),
     (["D"], "MRA"),
@@ -102,9 +112,9 @@ P_ROW = [
 # below takes the nets in this order and gives each the track nearest its row that is free
 # along its span, so IN lies next to its own row in each half and its stubs stay short.
 LOWER = ["IN", None, "VREF", "KG", None, "Y", None, "OUT", "X", "SG", "CG", "CB", "VB_SF", "VB_KN",
-         "TN", "SE", "EN", "DR", "SR", "DS", "SO", None, "VDD", "RST_N", "RST"]
+         "TN", "SE", "EN", "DR", "SR", "DS", "SO", "SN", None, "VDD", "RST_N", "RST"]
 UPPER = ["VSS", "RST_N", "RST", None, "VB_KP", "VB_LOAD", "VB_BOOST", "TP", "CB", "DS", "SO", "TS",
-         "VB_SLOW", "DR", "SR", "TR", "RB", "VB_STAND", "SL", None, "Y", None, "KG", "VREF", None, "IN"]
+         "VB_SLOW", "DR", "SR", "TR", "RB", "VB_STAND", "SL", "SF", None, "Y", None, "KG", "VREF", None, "IN"]
 
 # Shared nets whose two tracks meet left of the rows, beside the capacitors, and those that
 # meet past the rows beside the supplies. RST and RST_N stay off the settling nodes there.
@@ -121,6 +131,7 @@ DIFF, TAP, NWELL, POLY, LICON, NPC = (65, 20), (65, 44), (64, 20), (66, 20), (66
 LI, MCON, MET1, VIA1, MET2, VIA2 = (67, 20), (67, 44), (68, 20), (68, 44), (69, 20), (69, 44)
 MET3, VIA3, MET4, CAPM = (70, 20), (70, 44), (71, 20), (89, 44)
 NSDM, PSDM, LVTN = (93, 44), (94, 20), (125, 44)
+RPM, POLY_RES = (86, 20), (66, 13)
 LABEL = {MET1: (68, 5), MET2: (69, 5), MET3: (70, 5)}
 
 # RULES
@@ -320,7 +331,12 @@ def fingers_of(name):
 
 
 def finger_width(row):
-    return max(DEVICES[f][4] / fingers_of(f) for fingers, _ in row for f in fingers if f != "D")
+    # A dummy's gate contact stands between its diffusion and the tap, so the row leaves
+    # room for it beside the widest dummy.
+    active = max(DEVICES[f][4] / fingers_of(f) for fingers, _ in row for f in fingers if f != "D")
+    dummies = [DEVICES[start][4] / fingers_of(start) + 0.5 for fingers, start in row
+               if fingers == ["D"]]
+    return max([active] + dummies)
 
 
 def capacitor(d, x0, y0, w, l, strap_down=None):
@@ -339,6 +355,26 @@ def capacitor(d, x0, y0, w, l, strap_down=None):
         for j in range(ny):
             d.square(VIA3, sx + i * pitch, sy + j * pitch, 0.2)
     return cx0, cy0, cx1, cy1
+
+
+def resistor_bank(d, x0, y0):
+    """Segments stacked upward from (x0, y0), joined end to end on li; returns the y of each."""
+    ys = [y0 + k * RES_PITCH for k in range(len(RESISTORS))]
+    x1 = x0 + 2 * RES_HEAD + RES_L
+    half = RES_W / 2
+    for y in ys:
+        d.rect(POLY, x0, y - half, x1, y + half)
+        d.rect(POLY_RES, x0 + RES_HEAD, y - half, x1 - RES_HEAD, y + half)
+        for head in (x0, x1 - RES_HEAD):
+            d.rect(LICON, head + 0.08, y - 0.095, head + RES_HEAD - 0.08, y + 0.095)
+            d.rect(LI, head, y - half, head + RES_HEAD, y + half)
+    for k in range(len(ys) - 1):
+        head = x1 - RES_HEAD if k % 2 == 0 else x0
+        d.rect(LI, head + 0.3, ys[k], head + RES_HEAD - 0.3, ys[k + 1])
+    margin = 0.2 + half
+    for layer in (RPM, PSDM, NPC):
+        d.rect(layer, x0 - 0.2, ys[0] - margin, x1 + 0.2, ys[-1] + margin)
+    return ys
 
 
 def free_columns(pins, x0, x1):
@@ -513,6 +549,33 @@ def build(tracks=None):
                 d.square(VIA2, x, y, 0.2)
             continue
         d.rect(MET1, x - STUB / 2, min(ends) - 0.16, x + STUB / 2, max(ends) + 0.16)
+
+    # SL FILTER
+    # The segments lie above the p row. SL leaves the first segment and SF the last, each
+    # on met3 down to its own track over the pair.
+    sf_pins = [x for x, _, pin in p_row.pins if pin == "SF"]
+    x_sf = sum(sf_pins) / len(sf_pins)
+    x_sl = x_sf + 1.6
+    assert abs(x_sf - jog_right["IN"]) > 1.5 and abs(x_sl - jog_right["IN"]) > 1.5
+    top = p_row.y(-(p_width + RAIL_GAP + TAP_H)) + 0.4
+    ys = resistor_bank(d, x_sl - 1.0, top + 1.4)
+    for x, y in ((x_sl, ys[0]), (x_sl, ys[-1])):
+        d.square(MCON, x, y, CUT)
+        d.square(MET1, x, y, 0.35)
+        via1(d, x, y)
+    d.rect(MET2, x_sl - 0.2, ys[0] - 0.65, x_sl + 0.2, ys[0] + 0.2)
+    d.square(VIA2, x_sl, ys[0] - 0.45, 0.2)
+    d.rect(MET2, x_sf - 0.2, ys[-1] - 0.2, x_sl + 0.2, ys[-1] + 0.2)
+    d.square(VIA2, x_sf, ys[-1], 0.2)
+
+    y_sl, y_sf = track_y[("p", "SL")], track_y[("p", "SF")]
+    d.rect(MET3, x_sl - 0.2, y_sl - 0.3, x_sl + 0.2, ys[0] - 0.15)
+    d.rect(MET3, x_sf - 0.2, y_sf - 0.3, x_sf + 0.2, ys[-1] + 0.3)
+    d.square(VIA2, x_sl, y_sl, 0.2)
+    d.square(VIA2, x_sf, y_sf, 0.2)
+    reach[("p", "SL")].append(x_sl)
+    reach[("p", "SF")].append(x_sf)
+
     for (side, net), xs in reach.items():
         y = track_y[(side, net)]
         d.rect(MET2, min(xs) - 0.2, y - TRACK / 2, max(xs) + 0.2, y + TRACK / 2)
@@ -529,7 +592,7 @@ def build(tracks=None):
             side = "n" if ("n", net) in reach else "p"
             d.label(MET2, net, min(reach[(side, net)]) - 0.1, track_y[(side, net)])
 
-    top = p_row.y(-(p_width + RAIL_GAP + TAP_H)) + 0.4
+    top = ys[-1] + RES_W / 2 + 0.2
     spans = {key: (min(xs) - 0.2, max(xs) + 0.2) for key, xs in reach.items()}
     return d, right_edge, top, spans
 
