@@ -51,10 +51,10 @@ XMSX DS RST SO VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42
 * keeps its own bias throughout but stays off the integrator until the release.
 XMRT RB VB_SLOW VDD VDD sky130_fd_pr__pfet_01v8_lvt w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58   $ about 30 units, short to keep VB_SLOW light
 XMRS TR RST_N RB VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMRA DR VREF TR VDD sky130_fd_pr__pfet_01v8_lvt w=6 l=6 ad=1.74 as=1.74 pd=12.58 ps=12.58   $ 36 um2: the step the slow loop takes over at the release; its gate is most of the load on OUT
-XMRB SR SL TR VDD sky130_fd_pr__pfet_01v8_lvt w=6 l=6 ad=1.74 as=1.74 pd=12.58 ps=12.58
-XMRD DR DR VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58   $ 16 um2, as the pair
-XMRM SR DR VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMRA DR VREF TR VDD sky130_fd_pr__pfet_01v8 w=50 l=1.2 ad=14.5 as=14.5 pd=100.58 ps=100.58   $ 60 um2 of regular Vt, matched as the slow pair, and W/L 42 for tail headroom at ten times its current
+XMRB SR SL TR VDD sky130_fd_pr__pfet_01v8 w=50 l=1.2 ad=14.5 as=14.5 pd=100.58 ps=100.58   $ gate on OUT, where it is most of the load
+XMRD DR DR VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=16 ad=0.58 as=0.58 pd=4.58 ps=4.58   $ 32 um2 at W/L 1/8, which keeps its gm below the pair's
+XMRM SR DR VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=16 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMIP RST RST_N VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XMIN RST RST_N VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XMRE SR EN SE VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
