@@ -24,9 +24,13 @@ XM4 first mirror VDD VDD sky130_fd_pr__pfet_01v8 w=3 l=3 ad=0.87 as=0.87 pd=6.58
 
 * SECOND STAGE
 * FIRST is compared with MIRROR, so the trip level follows the load at every corner. The wider
-* reference device trips the stage about 40 mV below MIRROR, which keeps the rest clamp saturated.
+* reference device trips the stage below MIRROR, which keeps the rest clamp saturated. Where this stage's
+* offset put the trip level above MIRROR, the rest clamp conducted backwards and pinned FIRST to MIRROR,
+* so COMP never fired. XM6 is eight times XM5 for that reason, since a wider device's threshold here
+* is some 65 to 115 mV higher and takes much of the skew back. Four or eight separate units of XM5's
+* size chattered on a slow ramp.
 XM5 second first top VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.35 ad=0.12 as=0.12 pd=1.42 ps=1.42   $ small gate on FIRST
-XM6 sink mirror top VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.35 ad=0.49 as=0.49 pd=3.94 ps=3.94   $ four times XM5
+XM6 sink mirror top VDD sky130_fd_pr__pfet_01v8 w=3.36 l=0.35 ad=0.97 as=0.97 pd=7.3 ps=7.3   $ eight times XM5
 XM7 sink sink VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42   $ small, for a fast mirror
 XM8 second sink VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42   $ equal to XM7
 

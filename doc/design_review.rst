@@ -223,6 +223,109 @@ same tree or of the CSA's own design runs, as named.
      - None. To be stated in the datasheet's operating notes.
      - ``sequence``: baseline4_mv -2.8 mV at ss/1.71 V/70 C (drawn).
 
+Findings of the review of the drawn channel
+-------------------------------------------
+
+The drawn channel was reviewed by case as well (R19 to R32). R25 to R28 belong to later work on
+the model, the trim procedure and the drawing, and are not covered here. Figures are from the
+runs named in each row, on this tree unless a commit is given; "drawn" means the extracted CSA in
+the channel with the other blocks as schematics.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 12 30 22
+
+   * -
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Shown by
+   * - R19
+     - The main figure held only on operating points (33.4 e), while a trim on firing
+       thresholds, as production does it, had never been measured on transistors.
+     - The headline figure, as a chip team measures it.
+     - The trim bench now trims each sample as production does: in-time firing thresholds in
+       true injected charge, bisected to about 1.2 e at the codes around the predicted one, and
+       the code nearest 1000 e. The pre-trim spread was cut at its sources (R20, R21) and the
+       DAC's step is tuned with VTH (R30).
+     - Row dispersion_production (trim, 40 samples at tt). See the offset budget below for
+       the figures, and signoff/pending for what is still open.
+   * - R20
+     - The CSA baseline (4.13 mV rms, 147 e) and the discriminator (about 150 e) shared the
+       pre-trim spread, and no document assigned it to a device.
+     - High, the trim step follows from this spread.
+     - The slow amplifier is a 25/2.4 regular-Vt pair behind 330 kOhm of res_high_po (a 4 MHz
+       pole with its gate), with a 1/16 mirror whose gm matches the pair's. The baseline falls to
+       about 2 mV rms. The preamp's pair kept its area, because a larger gate on the CSA output
+       cost the fast loop 10 degrees. The offset budget by block is below.
+     - ``baseline`` (40 samples at tt, drawn): 2.05 mV against 4.18 mV before; the trim bench's
+       baseline_mv over the same samples.
+   * - R21
+     - The preamp's 2.2 ns pole was blamed for most of the firing excess.
+     - High.
+     - Cascodes with their gates on the common-mode node hide the pair's drains from the
+       outputs. The pole is 0.67 to 0.98 ns at every corner and crossing at the same 4 uA, with
+       every device 75 mV or more above VDSAT. The gain falls to 1.3 to 1.9, because gm over the
+       output capacitance bounds gain over pole. The excess fell only from 236 to 205 e at tt, so
+       most of what is left is the comparator's (about 8.5 mV of firing excess at its input).
+     - ``preamp_block``: tau_ns at every corner and crossing. ``threshold``: fire_minus_op_e
+       (row fire_minus_op, still out of reach).
+   * - R22
+     - No mismatch bench saw the injection capacitor's error, taken as 2.24% for C_inj.
+     - High for the main figure, as stated.
+     - The kit's model gives cap_mim_m3_1 a mismatch of 0.47% over the square root of its
+       area in um2 (sw_mm_cmim), so C_inj (1.4 um square with the kit's edge) has 0.35%, about
+       3.5 e at 1000 e, within the 1.2% asked; a 30-instance AC run in ngspice agreed. C_inj
+       keeps its size, so ENC pays nothing. The trim bench integrates the current through C_inj
+       in each sample and prints every threshold in true and asked charge.
+     - ``trim``: charge_ratio (0.4% rms over 40 samples, with the switches' feedthrough).
+   * - R23
+     - Firing searches accepted a COMP rise up to 30 or 40 ns after the charge.
+     - Medium.
+     - Every firing search (trim, threshold, tune, the model bench's transistor runs and its
+       own threshold bench) counts a rise only within 19 ns of the charge.
+     - Rows hit_in_time (threshold, every corner) and arrival_shift (arrival, tt: the
+       threshold read from HIT for charges 4, 5 and 6 ns after the edge).
+   * - R24
+     - With COMP high and 1 to 20 mV of overdrive the comparator draws several times its
+       resting current at ff_hot.
+     - Medium.
+     - None yet. The high clamp holds SECOND at 0.66 to 0.81 V at ff_hot, next to the driver's
+       trip point. Three attempts at the cause (doc/attempts) either cured it with a 28 mV
+       offset, lost the ramp's edges, or doubled the delays.
+     - Row comparator_high_current (comparator_block, every corner): 1.0 at tt and ss_cold,
+       6.8 at ff_hot. Out of reach after three recorded attempts.
+   * - R29
+     - A sample rested with COMP high or low for the same input, well beyond any hysteresis.
+     - High, a pixel lost.
+     - The second stage compares FIRST with MIRROR through a 4:1 skew of about 50 mV, and its
+       small devices (XM5 0.42/0.35, XM7 and XM8 0.42/0.5, whose drain-induced barrier
+       lowering alone moved XM8's current by 70% in one sample) give it 10 to 15 mV of offset.
+       Where that offset ate the skew, the rest clamp conducted backwards and pinned FIRST to
+       MIRROR below the trip point: on this tree's first trim run one sample at tt rested high at
+       code 0 with 13.8 mV against it and fired only at 2500 e at mid-code, and another never
+       fired at any code. XM6 is now eight times XM5, for about 75 mV of skew.
+     - ``comparator_states`` (row comparator_one_state, 20 samples at each corner); the trim
+       bench trimming every sample.
+   * - R30
+     - The trim step in electrons changed by 1.3 times over the corners.
+     - Medium.
+     - The column's DAC reference is tuned with VTH by ``make thresholds``, as a chip's trim
+       range is set with its threshold: the tune bench scales it so that the in-time firing step
+       between codes 4 and 12 is the chosen step at every corner.
+     - ``tune``: step_e at every corner; ``make mismatch-corners`` (trim at ss_cold and
+       ff_hot, 40 samples each).
+   * - R31
+     - Crossings with almost no margin.
+     - Medium.
+     - See the crossings table below, which says which figures were rerun on this tree.
+     - ``make crossings``.
+   * - R32
+     - An 8000 e charge pulled the channel's VTH pin down by 3.4 mV at ss_cold.
+     - Minor for one channel.
+     - The preamp's cascodes leave the VTH-side gate's coupling smaller.
+     - ``sequence``: vth_kick_mv, printed at every corner.
+
 Crossings
 ---------
 
