@@ -109,7 +109,7 @@ device. The channel was designed and verified with these references:
    * - VB_KN, VB_KP
      - 60 nA each
      - VB_DAC
-     - 105 nA
+     - tuned, 74 to 98 nA
    * - VB_COMP
      - 1 uA
      - VB_BUF
@@ -135,13 +135,14 @@ Mode changes
    EN and BUF_EN change only while RST_N is low. The test buffer takes about 320 ns to turn on.
 
 Threshold and trim
-   VTH is set so that a nominal channel at mid-code fires at 1000 e. One code step moves the
-   threshold by about 118 e at tt, and the DAC's range spans 3.5 times the pre-trim spread above
-   mid-code and more below it. The trim code of each channel comes from the production procedure
-   (see Trim procedure), which finds each code's 50% point from S-curves of injected charge and
-   picks the code nearest the target. In the firing thresholds that the S-curves see, one code
-   step is about 140 e near 1000 e, so a trimmed matrix keeps about 46 e rms (model, 16 by 16
-   pixels, below).
+   VTH is set so that a nominal channel at mid-code fires at 1000 e, counting only a comparator
+   edge within 19 ns of the charge, so that HIT takes it at the edge that ends the crossing. The
+   column's DAC reference (VB_DAC) is set with VTH, as a chip's trim range is set with its
+   threshold, so that one code step moves the in-time firing threshold by 105 e at every corner
+   (74.3 / 87.6 / 97.9 nA at ss_cold / tt / ff_hot). The range above mid-code then covers 3.8
+   times the pre-trim firing spread. The trim code of each channel comes from the production
+   procedure (see Trim procedure), which finds each code's 50% point from S-curves of injected
+   charge and picks the code nearest the target.
 
 Operating notes
    - Four 8000 e charges in consecutive crossings raise the threshold by about 160 e for about

@@ -104,6 +104,33 @@ Handover offset of the settling amplifier
   release: 0.29 mV at 20 nA and 1.13 mV without leakage, so the first counted crossing now
   starts 5 us after release.
 
+Isolation resistor too small
+  With 56 kOhm between OUT and the slow pair's larger gate, the charge gain fell 9% and ENC rose
+  5 e, because the resistor and gate form a lossy branch at pulse frequencies. It is now 330 kOhm
+  of res_high_po (six segments), a 4 MHz pole with the 125 fF gate.
+
+OUT load lost with the old pair
+  With the pair behind its resistor, ENC was still 4 e up, because the old pair's gate had been
+  part of OUT's load. The settling amplifier's gate on SL now gives that load back.
+
+Regular-Vt slow pair short of headroom
+  An 8/8 regular-Vt pair left the slow tail 37 mV above VDSAT at ss_cold. The pair is 25/2.4
+  (W/L 10), for 98 mV.
+
+Mirror gates that could not charge by the release
+  A 2/16 mirror put 270 fF on DS, and at power-up the baseline ended 0.5 V off because DS had not
+  charged from the slow tail by the release. A larger tail and C_I made the slow and settling
+  amplifiers fight during reset (36 mV at the handover). The mirror is 1/16, and while RST_N is
+  low two switches tie both mirror devices as diodes and keep the slow amplifier off C_I, so the
+  whole tail charges DS.
+
+Handover step that had not settled
+  One of 10 samples at tt was 2.30 mV off 5 us after the release without leakage. Its settling
+  loop was still moving 4 us after the supplies came up (the held baseline 16.5 mV below VREF,
+  the sink gate 26 mV low), and its sink carried only 17.4 nA. The settling pair is now a 50/1.2
+  regular-Vt pair with a 2/16 mirror, matched as the slow amplifier, and the worst of 10 drawn
+  samples is 0.19 mV.
+
 Neighbour coupling onto IN
   After the tracks were packed, VREF sat beside IN with 2.4 fF. VREF is kept off the tracks next
   to IN (1.1 fF), and the C_F plate is kept off the IN track, since plate-to-track coupling adds
