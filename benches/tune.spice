@@ -29,8 +29,9 @@ meas tran vstart find v(vth) at=19n
 set vthv = "$&vstart"
 let iref_start = @riref[resistance]*1e-12
 set irefv = "$&iref_start"
-* 105 e a step puts 735 e above mid-code, 3.8 times the 193 e firing spread of the trim samples at tt.
-set step_target = 105
+* 118 e a step in firing threshold is about 105 e in operating points, so the range above mid-code
+* covers 3.7 times the 198 e pre-trim firing spread of the trim samples at tt.
+set step_target = 118
 
 * VTH AND DAC REFERENCE
 * A raised VTH lowers the firing threshold by the charge gain per electron, so each pass moves VTH

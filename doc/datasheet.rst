@@ -147,17 +147,17 @@ Threshold and trim
 Operating notes
    - Four 8000 e charges in consecutive crossings raise the threshold by about 160 e for about
      a microsecond, while the leakage loop recovers.
-   - At ss_cold the comparator falls 22.3 ns after a 1500 e charge, so a second 1500 e charge
+   - An 8000 e charge pulls the column's VTH line down by 2.8 mV at ss_cold (through the bench's
+     10 kOhm and 1 pF), about 100 e on every pixel of the column for some 10 ns.
+   - At ss_cold the comparator falls 22.2 ns after a 1500 e charge, so a second 1500 e charge
      in the next crossing still gives a hit, but with little time to spare.
-   - At ff_hot the comparator draws about 14 uA instead of 3.8 uA while its output is high with a
-     small overdrive.
-   - For a nominal channel the lowest codes put the threshold below the baseline (code 0 at tt,
-     codes 0 to 2 at ss_cold), so the channel fires at rest there. Only channels whose own offset
-     needs them are trimmed to those codes.
-   - The firing threshold lies 208 to 252 e above the operating-point threshold, and this gap
-     varies from channel to channel. A trim made on operating points would leave 96.6 e rms of
-     firing dispersion, so the production trim works on firing thresholds (about 46 e in the
-     model).
+   - At ff_hot the comparator draws several times its resting current while its output is high
+     with a small overdrive.
+   - For a nominal channel the lowest codes put the threshold below the baseline, so the channel
+     fires at rest there. Only channels whose own offset needs them are trimmed to those codes.
+   - The in-time firing threshold lies about 200 e above the operating-point threshold, and this
+     gap varies from channel to channel by about 90 e rms. A trim made on operating points keeps
+     that spread, so the production trim works on firing thresholds.
 
 Results
 -------
@@ -355,8 +355,9 @@ cores). One pixel holds COMP high at mid-code and has no mid-code threshold. Cod
 most pixels do the same, and the trim reports them as outside the scan. The residual after trim
 is the code step in firing threshold (about 147 e in the model near 1000 e, 137 to 144 e on the
 transistors at tt) over the square root of 12, about 42 e, and the rest comes from the
-S-curves' own noise and the spread of the step. It is above the 40 e of the main figure, which the specification measures on operating
-points (33.4 e, in the results above).
+S-curves' own noise and the spread of the step. These model figures belong to the design before
+this tree's slow loop, preamp, comparator and DAC step, and have not been rerun on it; the
+transistor figure of the same procedure is the production dispersion in the results above.
 
 The hit logic's Icarus bench around the model (``tb/``) gives 0 failures, including comparator
 edges 50 ps before and 200 ps after CLK, and no unknown output after reset. The kit's stock
@@ -364,9 +365,10 @@ OpenROAD flow (``scripts/flow.sh``, sky130hd, slow and fast Liberty corners with
 routes it with no violation and no antenna violation, with setup slack 0.25 / 1.12 ns and hold
 slack 0.87 / 0.21 ns at the slow / fast corner (CI run).
 
-The CSA is drawn by ``layout/csa.py`` (3067 um2), DRC clean in KLayout and Magic and LVS matched
-in netgen (``signoff run signoff/csa.toml --release``, SIGNOFF PASS). ``signoff run
-signoff/taypix.toml --release`` gives SIGNOFF OPEN, with only the three rows out of reach open.
+The CSA is drawn by ``layout/csa.py`` (274 by 28 um, 7788 um2, against 3067 um2 before the slow
+and settling pairs grew to 60 um2 each and C_I to 600 fF), DRC clean in KLayout and Magic and LVS
+matched in netgen (``signoff run signoff/csa.toml``, SIGNOFF PASS). Its length is more than a
+pixel pitch would allow, and folding it belongs to the next drawing work.
 
 Plots
 -----
@@ -394,4 +396,5 @@ The plots are drawn by ``scripts/plots.py`` (``make plots``) and the layout view
 
 .. figure:: csa_layout.png
 
-   The drawn CSA: n row below, p row above, the met2 channel between them, C_I at the left.
+   The drawn CSA: n row below, p row above, the met2 channel between them, C_I at the left and
+   the slow pair's input resistors above the p row.

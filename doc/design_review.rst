@@ -318,20 +318,90 @@ the channel with the other blocks as schematics.
    * - R31
      - Crossings with almost no margin.
      - Medium.
-     - See the crossings table below, which says which figures were rerun on this tree.
-     - ``make crossings``.
+     - Not rerun on this tree (see the crossings table below). The preamp's block bench was run
+       at every corner and crossing: pole 0.67 to 0.98 ns, every device 75 mV or more above VDSAT.
+     - ``make crossings``, after ``make thresholds`` at the crossings.
    * - R32
      - An 8000 e charge pulled the channel's VTH pin down by 3.4 mV at ss_cold.
      - Minor for one channel.
      - The preamp's cascodes leave the VTH-side gate's coupling smaller.
      - ``sequence``: vth_kick_mv, printed at every corner.
 
+Offset budget at tt
+-------------------
+
+Each source's sigma at its own node, from fixed-seed mismatch runs at tt, and referred to the CSA
+output through the charge gain there (28 to 29 uV/e). Block figures are schematic runs of each
+block's own bench (40 samples); channel figures are the trim bench's 40 samples on the drawn CSA
+(``bash .ci/run`` on a clean clone of commit ea41573, whose DAC step was 105 e; mid-code figures do not depend on the step).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Source
+     - Before (4dcd618)
+     - Now, at its node
+     - Now, at the CSA output
+     - Run
+   * - Slow amplifier, through the baseline
+     - 4.05 mV, 144 e
+     - 2.09 mV at OUT
+     - 71 e
+     - ``baseline`` (drawn) and the trim bench's baseline_mv
+   * - Settling amplifier, at the release
+     - held baseline 6.2 mV rms, 2.30 mV left at 5 us
+     - held baseline 0.68 mV rms, 0.19 mV left at 5 us
+     - none once settled
+     - ``startup``, 10 samples, drawn
+   * - Preamp pair and loads, DAC at mid-code
+     - 2.82 mV
+     - 2.82 mV at its input
+     - 100 e
+     - ``preamp_block``
+   * - Comparator pair and first stage
+     - 4.79 mV at its input
+     - about 5.0 mV at its input, over a gain of 1.58
+     - 112 e
+     - ``comparator_block``, ``comparator_states`` (20 samples)
+   * - Comparator second stage, through the firing excess
+     - 79 e
+     - 4.1 mV of firing excess at its input
+     - 88 e
+     - the trim bench's firing minus operating-point threshold at mid-code
+   * - DAC units at mid-code
+     -
+     - 8 units against 8 fixed, about 2.7% a unit
+     - about 10 e (estimate)
+     -
+   * - C_inj
+     - 0.35% (kit model)
+     - 0.4% of charge through C_inj
+     - 4 e at 1000 e
+     - the trim bench's charge_ratio
+   * - C_F and the charge gain
+     -
+     - 0.9% of gain
+     - 9 e at 1000 e
+     - the trim bench's gain_uv_per_e
+
+The quadrature sum of the operating-point sources is about 167 e, against 153 e measured by the
+trim bench (197 e before). The block figures were taken with stand-ins for their neighbours (the
+comparator's input from 34 kOhm sources at a fixed common mode), and a sigma from 40 samples
+carries about 11% of its own uncertainty, which covers the difference. With the firing excess the
+sum is about 189 e, against a measured pre-trim firing spread of 198 e (252 e before). The slow
+amplifier's share is now the smallest of the three large ones; what is left is the preamp's pair,
+whose area the CSA's fast loop cannot afford to grow, and the comparator, whose second stage also
+sets the firing excess.
+
 Crossings
 ---------
 
-VTH and the trim target were tuned at each crossing by ``make thresholds``. CSA and
-discriminator figures are schematic runs of the block benches; channel rows marked drawn ran
-with the extracted CSA.
+The table below was taken before this tree's changes to the slow loop, the preamp and the
+comparator, and has not been rerun on them: VTH, the trim target and the DAC reference of the
+crossings in benches/thresholds.spice are the older ones, so ``make thresholds`` with the
+crossings' names must come before ``make crossings``. R31 stays open until then. VTH and the trim
+target were tuned at each crossing by ``make thresholds``. CSA and discriminator figures are
+schematic runs of the block benches; channel rows marked drawn ran with the extracted CSA.
 
 .. list-table::
    :header-rows: 1
