@@ -29,7 +29,7 @@ meas tran vstart find v(vth) at=19n
 set vthv = "$&vstart"
 let iref_start = @riref[resistance]*1e-12
 set irefv = "$&iref_start"
-* 118 e a step in firing threshold is about 105 e in operating points, so the range above mid-code
+* 118 e a step in firing threshold is about 106 e in operating points, so the range above mid-code
 * covers 3.7 times the 198 e pre-trim firing spread of the trim samples at tt.
 set step_target = 118
 

@@ -109,7 +109,7 @@ device. The channel was designed and verified with these references:
    * - VB_KN, VB_KP
      - 60 nA each
      - VB_DAC
-     - tuned, 74 to 98 nA
+     - tuned, 84 to 110 nA
    * - VB_COMP
      - 1 uA
      - VB_BUF
@@ -138,9 +138,9 @@ Threshold and trim
    VTH is set so that a nominal channel at mid-code fires at 1000 e, counting only a comparator
    edge within 19 ns of the charge, so that HIT takes it at the edge that ends the crossing. The
    column's DAC reference (VB_DAC) is set with VTH, as a chip's trim range is set with its
-   threshold, so that one code step moves the in-time firing threshold by 105 e at every corner
-   (74.3 / 87.6 / 97.9 nA at ss_cold / tt / ff_hot). The range above mid-code then covers 3.8
-   times the pre-trim firing spread. The trim code of each channel comes from the production
+   threshold, so that one code step moves the in-time firing threshold by 118 e at every corner
+   (83.8 / 98.6 / 110.5 nA at ss_cold / tt / ff_hot), about 106 e in operating points. The range
+   above mid-code then covers 3.7 times the pre-trim firing spread at tt. The trim code of each channel comes from the production
    procedure (see Trim procedure), which finds each code's 50% point from S-curves of injected
    charge and picks the code nearest the target.
 

@@ -248,8 +248,10 @@ the channel with the other blocks as schematics.
        true injected charge, bisected to about 1.2 e at the codes around the predicted one, and
        the code nearest 1000 e. The pre-trim spread was cut at its sources (R20, R21) and the
        DAC's step is tuned with VTH (R30).
-     - Row dispersion_production (trim, 40 samples at tt). See the offset budget below for
-       the figures, and signoff/pending for what is still open.
+     - Row dispersion_production (trim, 40 samples at tt, drawn): 35.0 e, against 45.6 e
+       for the design before (39 samples). One 118 e step over the square root of 12 is 34 e, so
+       the 30 e target needs a smaller step, which the range row allows only with a smaller
+       pre-trim spread (see the offset budget below).
    * - R20
      - The CSA baseline (4.13 mV rms, 147 e) and the discriminator (about 150 e) shared the
        pre-trim spread, and no document assigned it to a device.
@@ -258,8 +260,9 @@ the channel with the other blocks as schematics.
        pole with its gate), with a 1/16 mirror whose gm matches the pair's. The baseline falls to
        about 2 mV rms. The preamp's pair kept its area, because a larger gate on the CSA output
        cost the fast loop 10 degrees. The offset budget by block is below.
-     - ``baseline`` (40 samples at tt, drawn): 2.05 mV against 4.18 mV before; the trim bench's
-       baseline_mv over the same samples.
+     - ``baseline`` (40 samples at tt, drawn): 2.05 mV against 4.18 mV before; 2.06 mV in the
+       trim bench's baseline_mv. Pre-trim spread 152 e in operating points and 195 e in firing
+       thresholds, against 197 e and 252 e before.
    * - R21
      - The preamp's 2.2 ns pole was blamed for most of the firing excess.
      - High.
@@ -305,16 +308,19 @@ the channel with the other blocks as schematics.
        MIRROR below the trip point: on this tree's first trim run one sample at tt rested high at
        code 0 with 13.8 mV against it and fired only at 2500 e at mid-code, and another never
        fired at any code. XM6 is now eight times XM5, for about 75 mV of skew.
-     - ``comparator_states`` (row comparator_one_state, 20 samples at each corner); the trim
-       bench trimming every sample.
+     - ``comparator_states`` (row comparator_one_state, 20 samples at each corner, no sample
+       with two states); the trim bench trims every one of its 40 samples at tt. The first trim
+       run of this tree had two such samples in 40, the one before this change one. Not shown at
+       ss_cold and ff_hot (``make mismatch-corners`` was not run).
    * - R30
      - The trim step in electrons changed by 1.3 times over the corners.
      - Medium.
      - The column's DAC reference is tuned with VTH by ``make thresholds``, as a chip's trim
        range is set with its threshold: the tune bench scales it so that the in-time firing step
        between codes 4 and 12 is the chosen step at every corner.
-     - ``tune``: step_e at every corner; ``make mismatch-corners`` (trim at ss_cold and
-       ff_hot, 40 samples each).
+     - ``tune``: step_e 118.3 / 118.3 / 118.1 e at tt / ss_cold / ff_hot, with the reference at
+       98.6 / 83.8 / 110.5 nA. ``make mismatch-corners`` (trim at ss_cold and ff_hot, 40 samples
+       each) was not run on this tree.
    * - R31
      - Crossings with almost no margin.
      - Medium.
@@ -333,7 +339,7 @@ Offset budget at tt
 Each source's sigma at its own node, from fixed-seed mismatch runs at tt, and referred to the CSA
 output through the charge gain there (28 to 29 uV/e). Block figures are schematic runs of each
 block's own bench (40 samples); channel figures are the trim bench's 40 samples on the drawn CSA
-(``bash .ci/run`` on a clean clone of commit ea41573, whose DAC step was 105 e; mid-code figures do not depend on the step).
+(``bash .ci/run`` on a clean clone of commit 4b32ffb).
 
 .. list-table::
    :header-rows: 1
@@ -345,8 +351,8 @@ block's own bench (40 samples); channel figures are the trim bench's 40 samples 
      - Run
    * - Slow amplifier, through the baseline
      - 4.05 mV, 144 e
-     - 2.09 mV at OUT
-     - 71 e
+     - 2.06 mV at OUT
+     - 70 e
      - ``baseline`` (drawn) and the trim bench's baseline_mv
    * - Settling amplifier, at the release
      - held baseline 6.2 mV rms, 2.30 mV left at 5 us
@@ -366,7 +372,7 @@ block's own bench (40 samples); channel figures are the trim bench's 40 samples 
    * - Comparator second stage, through the firing excess
      - 79 e
      - 4.1 mV of firing excess at its input
-     - 88 e
+     - 85 e
      - the trim bench's firing minus operating-point threshold at mid-code
    * - DAC units at mid-code
      -
@@ -384,11 +390,11 @@ block's own bench (40 samples); channel figures are the trim bench's 40 samples 
      - 9 e at 1000 e
      - the trim bench's gain_uv_per_e
 
-The quadrature sum of the operating-point sources is about 167 e, against 153 e measured by the
+The quadrature sum of the operating-point sources is about 167 e, against 152 e measured by the
 trim bench (197 e before). The block figures were taken with stand-ins for their neighbours (the
 comparator's input from 34 kOhm sources at a fixed common mode), and a sigma from 40 samples
 carries about 11% of its own uncertainty, which covers the difference. With the firing excess the
-sum is about 189 e, against a measured pre-trim firing spread of 198 e (252 e before). The slow
+sum is about 187 e, against a measured pre-trim firing spread of 195 e (252 e before). The slow
 amplifier's share is now the smallest of the three large ones; what is left is the preamp's pair,
 whose area the CSA's fast loop cannot afford to grow, and the comparator, whose second stage also
 sets the firing excess.

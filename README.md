@@ -87,13 +87,21 @@ leakage). A settling
 amplifier drives the leakage loop while RST_N is low. EN and BUF_EN change only while RST_N is
 low, and the test buffer takes about 320 ns to turn on.
 
+The main figure is measured as production measures it: the trim bench bisects each mismatch
+sample's in-time firing threshold in true injected charge (the charge that flows through C_inj) at
+the codes around the predicted one, picks the code nearest 1000 e, and the row
+dispersion_production holds the spread of the firing thresholds at those codes. The
+operating-point trim of the specification is kept beside it (dispersion_trimmed).
+
 Known weaknesses are listed in `signoff/pending`, each with three recorded attempts in
-`doc/attempts`: the firing threshold sits 208 to 252 e above the operating-point threshold, so
-the firing dispersion at the code an operating-point trim picks (96.6 e) is wider than the
-operating-point figure (33.4 e), and at ss_cold COMP falls 22.3 ns after 1500 e. The production
-trim (`doc/trim_procedure.rst`) works on firing thresholds from S-curves instead. On 16 by 16
-channel models at tt (`make scurves`) it leaves 46.4 e rms from 314.6 e before trim, because one
-code step is about 140 e in firing threshold.
+`doc/attempts`: the in-time firing threshold sits 171 to 192 e above the operating-point
+threshold, and that gap varies from channel to channel, so an operating-point trim leaves a wide
+firing spread (dispersion_fired_trimmed); at ss_cold COMP falls 21.8 ns after 1500 e; and at
+ff_hot the comparator draws several times its resting current while COMP is high with a small
+overdrive. Every one of the trim bench's 40 samples at tt is trimmed. Earlier states of this
+tree had one or two samples in 40 whose comparator was pinned by its rest clamp (design review,
+R29). The wider reference device lowers that rate, but it has not been shown on more samples or at
+the other corners.
 
 ## Running it
 
