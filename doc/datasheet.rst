@@ -277,8 +277,9 @@ fires once its overdrive has integrated to a fixed area, the trim DAC's LSB, and
 level offset, a comparator offset, a DAC step scale and noise from the ENC, with the leakage
 shift. A code that puts the threshold below the baseline holds COMP high, so the channel gives
 no hits there. It drives ``rtl/hit_logic.sv``. The equations are stepped by Heun's method at
-50 ps, and injections read their edges from a table built once per threshold level (within
-16 ps of the equations on the rising edge and 31 ps on the falling edge at tt).
+50 ps, and injections read their edges from a table built once per threshold level, with points
+half an octave apart (within 4 ps of the equations on the rising edge and 20 ps on the falling
+edge at the three corners).
 
 The ``model`` bench takes every parameter from block simulations at the corner and compares the
 model's firing threshold with the transistor channel's at mid-code, the row, and at codes 4 and
@@ -294,30 +295,29 @@ model's firing threshold with the transistor channel's at mid-code, the row, and
      - ff_hot
    * - Model minus transistors, mid-code threshold
      - 30 e
-     - -4.4 e
-     - 23.2 e
-     - -24.4 e
+     - -11.8 e
+     - -0.7 e
+     - -21.9 e
    * - Model minus transistors, code 4
      - printed
-     - -21.9 e
-     - -4.4 e
-     - -30.7 e
+     - -40.6 e
+     - -30.6 e
+     - -39.4 e
    * - Model minus transistors, code 12
      - printed
-     - -40.6 e
-     - 89.6 e
-     - -1.9 e
+     - 39.3 e
+     - 10.6 e
+     - 15.6 e
    * - Trim DAC, largest step error
      - 0.5 LSB
      - 0.03
-     - 0.04
+     - 0.02
      - 0.03
 
-These come from ``signoff sim signoff/taypix.toml model`` at each corner on the tree of commit
-c13885b, with the drawn CSA. Away from mid-code the model's step in firing threshold differs
-from the transistors' by up to 10% (ss_cold, above mid-code), so the model's trim figures below
-hold near the target only. The model's time over threshold is about 51 ns at 8000 e against
-about 31 ns on the transistors, so it is not used for timing beyond the threshold.
+These come from ``signoff sim signoff/taypix.toml model`` at each corner on this tree, with the
+drawn CSA, and count a COMP rise only within 19 ns of the charge on both sides. The model's time
+over threshold is about 51 ns at 8000 e against about 31 ns on the transistors (older figures),
+so it is not used for timing beyond the threshold.
 
 S-curves and trim of 16 by 16 pixels
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~

@@ -353,6 +353,11 @@ Code table readable only by its owner
   The table was written through a private temporary file, and the rename kept mode 600. The
   mode now follows the umask before the rename.
 
+Edge table too coarse after the redesign
+  With the new preamp and comparator the model's falling edge at ff_hot strayed 215 ps from its
+  equations between table points an octave apart, over the bench's 200 ps bound, so the model
+  bench failed there. The table's points are now half an octave apart.
+
 Test buffer
 -----------
 

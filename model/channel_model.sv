@@ -23,8 +23,9 @@ module channel_model #(
     localparam real SPAN_NS = 400.0;
     localparam real RANGE_E = 20000.0;      // firing search
     localparam integer SEARCH_STEPS = 26;
-    localparam integer TABLE_POINTS = 15;   // excess charge 0.5 e to 8192 e, an octave apart
+    localparam integer TABLE_POINTS = 29;   // excess charge 0.5 e to 8192 e, half an octave apart
     localparam real TABLE_FIRST_E = 0.5;
+    localparam real TABLE_RATIO = 1.4142135623730951;
 
     integer seed = SEED;
     logic comp_drive = 1'b0;
@@ -139,8 +140,8 @@ module channel_model #(
         end
         firing_e = high;
         for (int point = 0; point < TABLE_POINTS; point++) begin
-            rise_table[point] = comp_edge_ns(firing_e + TABLE_FIRST_E * 2.0 ** point, level, 1'b0);
-            fall_table[point] = comp_edge_ns(firing_e + TABLE_FIRST_E * 2.0 ** point, level, 1'b1);
+            rise_table[point] = comp_edge_ns(firing_e + TABLE_FIRST_E * TABLE_RATIO ** point, level, 1'b0);
+            fall_table[point] = comp_edge_ns(firing_e + TABLE_FIRST_E * TABLE_RATIO ** point, level, 1'b1);
         end
     endfunction
 
@@ -166,12 +167,12 @@ module channel_model #(
         if (charge < firing_e)
             return -1.0;
         excess = (charge - firing_e > TABLE_FIRST_E) ? charge - firing_e : TABLE_FIRST_E;
-        position = $ln(excess / TABLE_FIRST_E) / $ln(2.0);
+        position = $ln(excess / TABLE_FIRST_E) / $ln(TABLE_RATIO);
         if (position >= TABLE_POINTS - 1)
             return comp_edge_ns(charge, level, falling);
         point = $rtoi(position);
         if (falling)
-            return fall_table[point] + (excess / (TABLE_FIRST_E * 2.0 ** point) - 1.0) * (fall_table[point + 1] - fall_table[point]);
+            return fall_table[point] + (excess / (TABLE_FIRST_E * TABLE_RATIO ** point) - 1.0) / (TABLE_RATIO - 1.0) * (fall_table[point + 1] - fall_table[point]);
         share = position - point;
         return rise_table[point] + share * (rise_table[point + 1] - rise_table[point]);
     endfunction
