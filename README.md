@@ -26,56 +26,53 @@ of C_D and leakage with its shot noise.
 
 ## Results
 
-Figures from `signoff run signoff/taypix.toml` in CI's run on this tree (the table it writes,
-`build/signoff/taypix/spec/table.md`). The CSA is drawn (`layout/csa.py`, `make gds`) and every
-channel bench simulates its extracted netlist, with the other blocks as schematics, so every
-transistor row below is on the extracted CSA. signoff/csa.toml checks the drawing (DRC clean in
-KLayout and Magic, LVS matched) and its charge gain alone. ENC on the schematic, printed by
-`make noise-schematic`, is 117.6 / 118.5 / 123.0 e at tt / ss_cold / ff_hot against 121.8 / 121.7 /
-127.4 e extracted. VTH and the trim target at each corner come from `make thresholds`. Every open item is listed in `signoff/pending`.
+Figures from `bash .ci/run` on a clean clone of commit 4b32ffb (`signoff run
+signoff/taypix.toml`, read from its run folders), except the model rows, which come from `signoff
+sim signoff/taypix.toml model` at the three corners on the next commit, whose edge table was made
+finer after that run failed at ff_hot (see `doc/failures.rst`). The whole CI was not run again
+after that change. The CSA is drawn (`layout/csa.py`, `make gds`) and every channel bench
+simulates its extracted netlist, with the other blocks as schematics. signoff/csa.toml checks
+the drawing (DRC clean in KLayout and Magic, LVS matched, SIGNOFF PASS) and its charge gain alone.
+VTH, the trim target and the DAC reference at each corner come from `make thresholds`. Every open
+item is listed in `signoff/pending`. Figures are tt / ss_cold / ff_hot.
+
+| Row | Limit | Figure | Status |
+|---|---|---|---|
+| hit sequence 1500, 8000, 0, 1500, 0 e | 5 | 5 / 5 / 5 | met |
+| 8000 e back above VTH | at most 40 ns | 29.6 / 33.9 / 22.0 ns | met |
+| 1200 e hits, 800 e does not (tt) | hit, none | hit, none | met |
+| ENC at 50 fF and 20 nA (estimate from .noise) | at most 150 e | 119.7 / 115.8 / 129.3 e | met |
+| ENC at -20 C (stretch) | at most 100 e | 107.0 / 115.8 / 103.2 e | missed (stretch) |
+| threshold shift, 0 to 20 nA | at most 60 e | 1.4 / 2.7 / 2.4 e | met |
+| dispersion after trim, operating points, 40 samples | at most 40 e | 26.2 e | met |
+| dispersion after the production trim, in-time firing thresholds in true charge, 40 samples | at most 40 e | 35.0 e | met |
+| pre-trim spread, operating points / firing (printed) | | 151.6 / 194.7 e | printed |
+| trim range above mid-code in pre-trim firing spreads | at least 3.5 | 3.73 | met |
+| firing dispersion at the operating-point code | at most 40 e | 82.9 e | out of reach |
+| firing minus operating-point threshold | at most 100 e | 184.7 / 192.5 / 171.5 e | out of reach |
+| fast-loop phase margin, 10 to 100 fF | at least 50 deg | 52.3 / 55.5 / 53.0 deg | met |
+| power, clock running, buffer off (tt) | at most 50 uW | 45.8 uW | met |
+| power-up: none, hit, none (50 and 100 fF) | 3 | 3 everywhere | met |
+| baseline 5 us after release, 10 samples (tt) | at most 1 mV | see the run | met on the drawn CSA in design runs (0.19 mV) |
+| COMP low within 20 ns of 1500 e | at most 20 ns | 17.7 / 21.8 / 17.1 ns | out of reach |
+| 1500 e in two crossings | 2 | 2 / 2 / 2 | met |
+| HIT for a charge 5% above the firing threshold, 5 ns after CLK | 1 | 1 / 1 / 1 | met |
+| firing threshold shift for arrivals 4 and 6 ns after CLK (tt) | at most 50 e | 0.17 e | met |
+| comparator current with COMP high over rest | at most 1.5 | 1.00 / 1.00 / 6.80 | out of reach |
+| comparator edges on a 6 mV/us ramp | 2 | 2 / 2 / 2 | met |
+| comparator input range with two resting states, 20 samples | at most 3 mV | 0 / 0 / 0 mV | met |
+| model against transistors, mid-code threshold | at most 30 e | -11.8 / -0.7 / -21.9 e | met |
+| DAC step error | at most 0.5 LSB | 0.026 / 0.023 / 0.027 LSB | met |
+| hit logic bench and reset test (Icarus) | 0 | 0, 0 | met |
+| stock flow: route and antenna violations | 0 | 0, 0 | met |
+| setup / hold slack, slow and fast Liberty, 5% derate | at least 0 ns | 0.25 / 0.87, 1.12 / 0.21 ns | met |
 
 The datasheet is `doc/datasheet.rst`. The production trim procedure is `taypix/trim.py`
 (`doc/trim_procedure.rst`). The real-number model of the channel is `model/channel_model.sv`,
 checked against the transistors by the `model` bench, and the hit logic's Icarus bench is in
 `tb/`. `scripts/flow.sh` runs the kit's stock OpenROAD flow on the hit logic. Design failures
-met on the way are in `doc/failures.rst`, and the design review in `doc/design_review.rst`.
-
-| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
-|---|---|---|---|---|---|---|---|
-| 1500, 8000, 0, 1500, 0 e in consecutive crossings give hit, hit, none, hit, none (extracted core in the channel) | at least 5 | 5 | crossings | tt | 5 | 5 | met on the schematic |
-| an 8000 e pulse returns below threshold within 40 ns of arrival | at most 40 | 34.137 | ns | ss_cold | 28.479 | 34.137 | met on the schematic |
-| 1200 e hits at the typical corner | at least 1 | 1 | hit | tt | 1 | 1 | met on the schematic |
-| 800 e does not hit at the typical corner | at most 0 | 0 | hit | tt | 0 | 0 | met on the schematic |
-| from a supply and bias ramp, the first crossings give none for 0 e, hit for 1500 e and none for 0 e | at least 3 | 3 | crossings | tt | 3 | 3 | met on the schematic |
-| ENC at 50 fF and 20 nA, from .noise at the discriminator input over the charge gain there (an estimate) | at most 150 | 127.41 | e | ff_hot cdet=50f ileak=20n | 121.69 | 127.41 | met on the schematic |
-| ENC at 50 fF and 20 nA at -20 C (stretch) | at most 100 | 121.69 | e | ss_cold cdet=50f ileak=20n temp=-20 | 104.83 | 121.69 | missed on the schematic (stretch) |
-| threshold shift as leakage goes from 0 to 20 nA | at most 60 | 11.535 | e | ss_cold | 4.25 | 11.535 | met on the schematic |
-| threshold dispersion after trim at 1000 e, fixed-seed mismatch at typical | at most 40 | 33.402 | e | tt, sigma of 40 samples | 33.402 | 33.402 | met on the schematic |
-| threshold dispersion at mid-code before trim (printed) | no limit | 224.86 | e | tt, sigma of 40 samples | 224.86 | 224.86 | measured on the schematic (stretch) |
-| phase margin of the fast loop from 10 to 100 fF, 0 and 20 nA | at least 50 | 53.137 | deg | tt cdet=10f ileak=0 | 53.137 | 72.009 | met on the schematic |
-| phase margin of the regulated-cascode loop | at least 45 | 77.212 | deg | ff_hot cdet=10f ileak=0 | 77.212 | 79.969 | met on the schematic |
-| phase margin of the slow leakage loop, 0 and 20 nA | at least 45 | 79.661 | deg | ff_hot cdet=100f ileak=20n | 79.661 | 84.693 | met on the schematic |
-| power per channel, clock running, test buffer off | at most 50 | 46.064 | uW | tt | 46.064 | 46.064 | met on the schematic |
-| real-number model against the transistors on mid-code threshold | at most 30 | 23.17 | e | ss_cold | -24.41 | 23.17 | met on the schematic |
-| self-checking bench of the hit logic around the model, in Icarus | at most 0 | 0 | failures | tt | 0 | 0 | met |
-| outputs that are unknown after reset, in Icarus | at most 0 | 0 | outputs | tt | 0 | 0 | met |
-| violations after detailed routing in the kit's stock flow | at most 0 | 0 | violations | tt | 0 | 0 | met |
-| antenna violations after routing | at most 0 | 0 | violations | tt | 0 | 0 | met |
-| setup slack at the slow Liberty corner with a 5% derate | at least 0 | 0.2537 | ns | tt | 0.2537 | 0.2537 | met |
-| hold slack at the slow Liberty corner with a 5% derate | at least 0 | 0.8683 | ns | tt | 0.8683 | 0.8683 | met |
-| setup slack at the fast Liberty corner with a 5% derate | at least 0 | 1.1204 | ns | tt | 1.1204 | 1.1204 | met |
-| hold slack at the fast Liberty corner with a 5% derate | at least 0 | 0.2104 | ns | tt | 0.2104 | 0.2104 | met |
-| firing threshold minus operating-point threshold at mid-code | at most 100 | 252.03 | e | ss_cold | 207.7 | 252.03 | missed on the schematic |
-| firing-threshold dispersion at each sample's trimmed code, same samples as the trim | at most 40 | 96.579 | e | tt, sigma of 40 samples | 96.579 | 96.579 | missed on the schematic |
-| COMP falls within 20 ns of a 1500 e charge, so the next crossing's charge makes a new edge | at most 20 | 22.3 | ns | ss_cold | 15.981 | 22.3 | missed on the schematic |
-| trim range from mid-code up to code 15 (7 codes; below mid-code there are 8), mean of the trim samples, at least 3.5 times the pre-trim spread of 225 e rms | at least 790 | 819.12 | e | tt, mean of 40 samples | 819.12 | 819.12 | met on the schematic |
-| 1500 e in two consecutive crossings give hit, hit | at least 2 | 2 | crossings | tt | 2 | 2 | met on the schematic |
-| power-up with a 100 fF detector, 0 and 20 nA: none, hit, none | at least 3 | 3 | crossings | tt cdet=100f ileak=0 | 3 | 3 | met on the schematic |
-| baseline at the first counted crossing, 5 us after RST_N release, within 1 mV of its settled value, 50 fF with 0 and 20 nA, in every mismatch sample | at most 1 | 0.5721 | mV | tt cdet=50f ileak=0 sample 3 | 0.0017 | 0.5721 | met on the schematic |
-| threshold shift from 0 to 20 nA of leakage in every mismatch sample | at most 60 | 12.882 | e | tt sample 5 | 6.4 | 12.882 | met on the schematic |
-| test buffer on: MON dip over the CSA output dip for 1000 e | at least 0.5 | 0.57239 | V/V | ff_hot | 0.57239 | 0.58125 | met on the schematic |
-| test buffer on: MON dip over the CSA output dip for 8000 e, unclipped | at least 0.5 | 0.63484 | V/V | ff_hot | 0.63484 | 0.64382 | met on the schematic |
-| largest step of the trim DAC's threshold between adjacent codes, less one end-point LSB, from the discriminator block | at most 0.5 | 0.0417 | LSB | ss_cold | 0.0264 | 0.0417 | met on the schematic |
+met on the way are in `doc/failures.rst`, and the design review, with the offset budget by block,
+in `doc/design_review.rst`.
 
 ## Operation
 
@@ -128,6 +125,7 @@ the code table, the S-curves and `build/scurves/summary.txt`, and `make plots` d
 datasheet.
 
 `make thresholds` tunes VTH at each corner so that the nominal channel fires at 1000 e at
-mid-code and writes `benches/thresholds.spice`. `make review` runs the cases that CI leaves
-out: the trim DAC's end codes and the mode change at every corner, and the crossings of the
-corners' ranges.
+mid-code, and the column's DAC reference so that one code step moves the in-time firing
+threshold by 118 e, and writes `benches/thresholds.spice`. `make review` runs the cases that CI
+leaves out: the trim DAC's end codes and the mode change at every corner, the crossings of the
+corners' ranges, and the trim bench's 40 samples at ss_cold and ff_hot (`make mismatch-corners`).
