@@ -162,12 +162,15 @@ Operating notes
 Results
 -------
 
-Transistor figures come from CI's runs of the tree at commits 4a5d0da and b0938dc (equal figures), ``signoff run
-signoff/taypix.toml``, at tt (1.8 V, 27 C), ss_cold (1.71 V, -20 C, high R and C) and ff_hot
+Transistor figures come from ``bash .ci/run`` on a clean clone of commit 4b32ffb (``signoff run
+signoff/taypix.toml``), at tt (1.8 V, 27 C), ss_cold (1.71 V, -20 C, high R and C) and ff_hot
 (1.89 V, 70 C, low R and C). Every channel bench simulates the drawn CSA extracted (capacitance
-only) inside the channel; the other blocks are schematics with estimated wire loads. "Schematic"
-marks figures with the CSA as a schematic too. ENC is an estimate from .noise, because ngspice has
-no periodic noise analysis.
+only) inside the channel; the other blocks are schematics with estimated wire loads. ENC is an
+estimate from .noise, because ngspice has no periodic noise analysis. The production dispersion is
+the spread of the in-time firing thresholds, in the charge that flows through C_inj, at the code
+that a firing-threshold trim picks for each of the 40 mismatch samples; the 30 e aimed at needs a
+smaller step than 118 e (34 e of quantization), which the range row allows only with a smaller
+pre-trim spread.
 
 .. list-table::
    :header-rows: 1
@@ -176,97 +179,86 @@ no periodic noise analysis.
      - Limit
      - Worst
      - Corner
-     - Source
    * - Hit sequence 1500, 8000, 0, 1500, 0 e
      - 5 of 5
      - 5
      - all
-     - extracted CSA
    * - 8000 e back below threshold after
      - 40 ns
-     - 34.1 ns
+     - 33.9 ns
      - ss_cold
-     - extracted CSA
    * - 1200 e hits, 800 e does not
      - both
      - both
      - tt
-     - extracted CSA
-   * - ENC, 50 fF, 20 nA
+   * - ENC, 50 fF, 20 nA (estimate)
      - 150 e
-     - 127.4 e (123.0 e)
+     - 129.3 e
      - ff_hot
-     - extracted CSA (schematic)
    * - ENC at -20 C (stretch)
      - 100 e
-     - 121.7 e
+     - 115.8 e
      - ss_cold
-     - extracted CSA
    * - Threshold shift, 0 to 20 nA
      - 60 e
-     - 11.5 e, 12.9 e in 10 samples
-     - ss_cold, tt
-     - extracted CSA
+     - 2.7 e
+     - ss_cold
    * - Dispersion after trim, operating points
      - 40 e
-     - 33.4 e
+     - 26.2 e
      - tt, 40 samples
-     - extracted CSA
-   * - Dispersion before trim
+   * - Dispersion after the production trim, in-time firing, true charge
+     - 40 e
+     - 35.0 e
+     - tt, 40 samples
+   * - Pre-trim spread, operating points / firing
      - printed
-     - 224.9 e
+     - 151.6 / 194.7 e
      - tt, 40 samples
-     - extracted CSA
+   * - Trim range above mid-code, in pre-trim firing spreads
+     - 3.5
+     - 3.73
+     - tt, 40 samples
+   * - Firing dispersion at the operating-point code
+     - 40 e
+     - 82.9 e (out of reach)
+     - tt, 40 samples
    * - Fast-loop phase margin, 10 to 100 fF
      - 50 deg
-     - 53.1 deg
+     - 52.3 deg
      - tt, 10 fF
-     - extracted CSA
-   * - Regulated-cascode phase margin
-     - 45 deg
-     - 77.2 deg
-     - ff_hot
-     - extracted CSA
-   * - Slow-loop phase margin
-     - 45 deg
-     - 79.7 deg
-     - ff_hot, 100 fF
-     - extracted CSA
    * - Power, clock running, buffer off
      - 50 uW
-     - 46.1 uW
+     - 45.8 uW
      - tt
-     - extracted CSA
-   * - Baseline 5 us after release
-     - 1 mV
-     - 0.57 mV
-     - tt, 10 samples, 0 nA
-     - extracted CSA
    * - 1500 e in two crossings
      - hit, hit
      - hit, hit
      - all
-     - extracted CSA
    * - COMP low after 1500 e
      - 20 ns
-     - 22.3 ns (out of reach)
+     - 21.8 ns (out of reach)
      - ss_cold
-     - extracted CSA
    * - Firing minus operating-point threshold
      - 100 e
-     - 252 e (out of reach)
+     - 192.5 e (out of reach)
      - ss_cold
-     - extracted CSA
-   * - Monitor gain, 1000 e and 8000 e
-     - 0.5
-     - 0.57, 0.63
+   * - HIT for 5% above the firing threshold, 5 ns after CLK
+     - hit
+     - hit
+     - all
+   * - Firing threshold shift, arrival 4 or 6 ns after CLK
+     - 50 e
+     - 0.17 e
+     - tt
+   * - Comparator current with COMP high, over rest
+     - 1.5
+     - 6.8 (out of reach)
      - ff_hot
-     - extracted CSA
-   * - CSA charge gain into 50 fF, alone
-     - 14 to 36 uV/e
-     - 21.8 to 33.8 uV/e
-     - ss_cold to ff_hot
-     - extracted CSA (signoff/csa.toml)
+   * - VTH line kick from 8000 e, through 10 kOhm and 1 pF
+     - printed
+     - 3.0 mV
+     - ff_hot
 
 Model and logic
 ~~~~~~~~~~~~~~~
