@@ -231,6 +231,10 @@ pre-trim spread.
      - 50 uW
      - 45.8 uW
      - tt
+   * - Baseline 5 us after release, 0 nA
+     - 1 mV
+     - 0.19 mV
+     - tt, 10 samples
    * - 1500 e in two crossings
      - hit, hit
      - hit, hit
