@@ -140,7 +140,7 @@ Threshold and trim
    column's DAC reference (VB_DAC) is set with VTH, as a chip's trim range is set with its
    threshold, so that one code step moves the in-time firing threshold by 118 e at every corner
    (83.8 / 98.6 / 110.5 nA at ss_cold / tt / ff_hot), about 106 e in operating points. The range
-   above mid-code then covers 3.7 times the pre-trim firing spread at tt. The trim code of each channel comes from the production
+   above mid-code then covers 3.7 times the pre-trim firing spread at tt (3.68 in the trim bench). The trim code of each channel comes from the production
    procedure (see Trim procedure), which finds each code's 50% point from S-curves of injected
    charge and picks the code nearest the target.
 
@@ -205,23 +205,23 @@ pre-trim spread.
      - ss_cold
    * - Dispersion after trim, operating points
      - 40 e
-     - 26.2 e
+     - 26.5 e
      - tt, 40 samples
    * - Dispersion after the production trim, in-time firing, true charge
      - 40 e
-     - 35.0 e
+     - 35.5 e
      - tt, 40 samples
    * - Pre-trim spread, operating points / firing
      - printed
-     - 151.6 / 194.7 e
+     - 153.5 / 197.2 e
      - tt, 40 samples
    * - Trim range above mid-code, in pre-trim firing spreads
      - 3.5
-     - 3.73
+     - 3.68
      - tt, 40 samples
    * - Firing dispersion at the operating-point code
      - 40 e
-     - 82.9 e (out of reach)
+     - 84.0 e (out of reach)
      - tt, 40 samples
    * - Fast-loop phase margin, 10 to 100 fF
      - 50 deg

@@ -248,7 +248,7 @@ the channel with the other blocks as schematics.
        true injected charge, bisected to about 1.2 e at the codes around the predicted one, and
        the code nearest 1000 e. The pre-trim spread was cut at its sources (R20, R21) and the
        DAC's step is tuned with VTH (R30).
-     - Row dispersion_production (trim, 40 samples at tt, drawn): 35.0 e, against 45.6 e
+     - Row dispersion_production (trim, 40 samples at tt, drawn): 35.5 e, against 45.6 e
        for the design before (39 samples). One 118 e step over the square root of 12 is 34 e, so
        the 30 e target needs a smaller step, which the range row allows only with a smaller
        pre-trim spread (see the offset budget below).
@@ -261,7 +261,7 @@ the channel with the other blocks as schematics.
        about 2 mV rms. The preamp's pair kept its area, because a larger gate on the CSA output
        cost the fast loop 10 degrees. The offset budget by block is below.
      - ``baseline`` (40 samples at tt, drawn): 2.05 mV against 4.18 mV before; 2.06 mV in the
-       trim bench's baseline_mv. Pre-trim spread 152 e in operating points and 195 e in firing
+       trim bench's baseline_mv. Pre-trim spread 153 e in operating points and 197 e in firing
        thresholds, against 197 e and 252 e before.
    * - R21
      - The preamp's 2.2 ns pole was blamed for most of the firing excess.
@@ -390,11 +390,11 @@ block's own bench (40 samples); channel figures are the trim bench's 40 samples 
      - 9 e at 1000 e
      - the trim bench's gain_uv_per_e
 
-The quadrature sum of the operating-point sources is about 167 e, against 152 e measured by the
+The quadrature sum of the operating-point sources is about 167 e, against 153 e measured by the
 trim bench (197 e before). The block figures were taken with stand-ins for their neighbours (the
 comparator's input from 34 kOhm sources at a fixed common mode), and a sigma from 40 samples
 carries about 11% of its own uncertainty, which covers the difference. With the firing excess the
-sum is about 187 e, against a measured pre-trim firing spread of 195 e (252 e before). The slow
+sum is about 187 e, against a measured pre-trim firing spread of 197 e (252 e before). The slow
 amplifier's share is now the smallest of the three large ones; what is left is the preamp's pair,
 whose area the CSA's fast loop cannot afford to grow, and the comparator, whose second stage also
 sets the firing excess.

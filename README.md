@@ -44,11 +44,11 @@ item is listed in `signoff/pending`. Figures are tt / ss_cold / ff_hot.
 | ENC at 50 fF and 20 nA (estimate from .noise) | at most 150 e | 119.7 / 115.8 / 129.3 e | met |
 | ENC at -20 C (stretch) | at most 100 e | 107.0 / 115.8 / 103.2 e | missed (stretch) |
 | threshold shift, 0 to 20 nA | at most 60 e | 1.4 / 2.7 / 2.4 e | met |
-| dispersion after trim, operating points, 40 samples | at most 40 e | 26.2 e | met |
-| dispersion after the production trim, in-time firing thresholds in true charge, 40 samples | at most 40 e | 35.0 e | met |
-| pre-trim spread, operating points / firing (printed) | | 151.6 / 194.7 e | printed |
-| trim range above mid-code in pre-trim firing spreads | at least 3.5 | 3.73 | met |
-| firing dispersion at the operating-point code | at most 40 e | 82.9 e | out of reach |
+| dispersion after trim, operating points, 40 samples | at most 40 e | 26.5 e | met |
+| dispersion after the production trim, in-time firing thresholds in true charge, 40 samples | at most 40 e | 35.5 e | met |
+| pre-trim spread, operating points / firing (printed) | | 153.5 / 197.2 e | printed |
+| trim range above mid-code in pre-trim firing spreads | at least 3.5 | 3.68 | met |
+| firing dispersion at the operating-point code | at most 40 e | 84.0 e | out of reach |
 | firing minus operating-point threshold | at most 100 e | 184.7 / 192.5 / 171.5 e | out of reach |
 | fast-loop phase margin, 10 to 100 fF | at least 50 deg | 52.3 / 55.5 / 53.0 deg | met |
 | power, clock running, buffer off (tt) | at most 50 uW | 45.8 uW | met |
