@@ -298,6 +298,13 @@ the channel with the other blocks as schematics.
        offset, lost the ramp's edges, or doubled the delays.
      - Row comparator_high_current (comparator_block, every corner): 1.0 at tt and ss_cold,
        6.8 at ff_hot. Out of reach after three recorded attempts.
+   * - R25 to R28
+     - The model's large signals and pulse pairs (R25), the drawn CSA's wiring and guard (R26),
+       the trim procedure's calibration and masking (R27), and the planted layout fault (R28).
+     - As stated in the review.
+     - None in this tree. They belong to the model and trim-procedure work and to the next
+       drawing work.
+     - Not yet shown.
    * - R29
      - A sample rested with COMP high or low for the same input, well beyond any hysteresis.
      - High, a pixel lost.
