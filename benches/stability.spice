@@ -18,7 +18,7 @@ CWCMP comp 0 3f
 
 * STATIC INPUTS
 VCLK clk 0 0
-VRST rst_n 0 {vdd}
+VRST rst_n 0 {rstn*vdd}
 VEN en 0 {vdd}
 VINJ inj 0 {vdd}
 VCALH vcal_hi 0 0.3
@@ -26,8 +26,8 @@ VCALL vcal_lo 0 0.2
 
 * LOOP BREAKS
 * Each break feeds the DC level through 1e12 H and the test signal through 1 kF.
-* The slow loop is held open at AC while the fast loops are measured.
-.param rkg=1e15 ckg=1e3 akg=1 rcfb=1m rkc=1e15 rcg=1m ccg=1e-18 acg=0 asl=0
+* SL stays on OUT while the fast loops are measured, since its gates load OUT in the channel.
+.param rkg=1e15 ckg=1e3 akg=1 rcfb=1m rkc=1e15 rcg=1m ccg=1e-18 acg=0 rsl=1m csl=1e-18 asl=0 rstn=1
 LKG out kg 1e12
 RKG out kg {rkg}
 CKG kg kg_ac {ckg}
@@ -39,7 +39,8 @@ RCG cb cg {rcg}
 CCG cg cg_ac {ccg}
 VCG cg_ac 0 dc 0 ac {acg}
 LSL out sl 1e12
-CSL sl sl_ac 1e3
+RSL out sl {rsl}
+CSL sl sl_ac {csl}
 VSL sl_ac 0 dc 0 ac {asl}
 
 .control
@@ -92,6 +93,8 @@ set pm3 = "$&wrapped"
 alterparam rcg = 1m
 alterparam ccg = 1e-18
 alterparam acg = 0
+alterparam rsl = 1e15
+alterparam csl = 1e3
 alterparam asl = 1
 reset
 ac dec 20 1 100g
@@ -104,12 +107,27 @@ meas ac phu find ph at=$fuv
 let wrapped = phu - 360*floor((phu + 180)/360)
 set pm4 = "$&wrapped"
 
+* SETTLING LOOP, RST_N LOW
+alterparam rstn = 0
+reset
+ac dec 20 1 100g
+let loop = -v(out)/v(sl)
+let mag = db(loop)
+let ph = 180/pi*cph(loop)
+meas ac fu when mag=0 fall=last
+set fuv5 = "$&fu"
+meas ac phu find ph at=$fuv5
+let wrapped = phu - 360*floor((phu + 180)/360)
+set pm5 = "$&wrapped"
+
 let pair_pm_deg = 180 - abs($pm1)
 let follower_pm_deg = 180 - abs($pm2)
 let fast_pm_deg = (pair_pm_deg + follower_pm_deg - abs(pair_pm_deg - follower_pm_deg))/2
 let cascode_pm_deg = 180 - abs($pm3)
 let slow_pm_deg = 180 - abs($pm4)
 let slow_unity_khz = $fuv/1e3
-print pair_pm_deg follower_pm_deg fast_pm_deg cascode_pm_deg slow_pm_deg slow_unity_khz
+let settling_pm_deg = 180 - abs($pm5)
+let settling_unity_khz = $fuv5/1e3
+print pair_pm_deg follower_pm_deg fast_pm_deg cascode_pm_deg slow_pm_deg slow_unity_khz settling_pm_deg settling_unity_khz
 .endc
 .end
