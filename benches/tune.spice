@@ -29,9 +29,10 @@ meas tran vstart find v(vth) at=19n
 set vthv = "$&vstart"
 let iref_start = @riref[resistance]*1e-12
 set irefv = "$&iref_start"
-* 118 e a step in firing threshold is about 106 e in operating points, so the range above mid-code
-* covers 3.7 times the 198 e pre-trim firing spread of the trim samples at tt.
-set step_target = 118
+* The step in firing threshold is chosen so that the range above mid-code covers 3.5 times the
+* pre-trim firing spread of the trim samples at tt (row trim_range_sigmas), with a few percent
+* to spare.
+set step_target = 134
 
 * VTH AND DAC REFERENCE
 * A raised VTH lowers the firing threshold by the charge gain per electron, so each pass moves VTH

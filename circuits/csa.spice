@@ -29,8 +29,10 @@ XMPB VSS KG TP VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58
 XMPT TP VB_KP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ 60 nA
 
 * SLOW LOOP
-* The pair's SL gate sits behind 330 kOhm of poly, so its 130 fF of gate charges off OUT at
-* about 4 MHz, above the slow loop and below the fast one.
+* Both amplifiers see OUT through this string, so their gates stay off OUT at the fast loop's
+* crossover (about 100 MHz). The slow pair's 130 fF sits behind all 330 kOhm, a pole at about
+* 4 MHz, above the slow loop and below the fast one. The settling pair sits behind the first
+* segment only, because its own loop crosses near 1 MHz.
 XRSL1 SL SF1 VSS sky130_fd_pr__res_high_po w=0.35 l=59   $ 55 kOhm a segment, 6 in series
 XRSL2 SF1 SF2 VSS sky130_fd_pr__res_high_po w=0.35 l=59
 XRSL3 SF2 SF3 VSS sky130_fd_pr__res_high_po w=0.35 l=59
@@ -52,7 +54,7 @@ XMSX DS RST SO VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42
 XMRT RB VB_SLOW VDD VDD sky130_fd_pr__pfet_01v8_lvt w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58   $ about 30 units, short to keep VB_SLOW light
 XMRS TR RST_N RB VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMRA DR VREF TR VDD sky130_fd_pr__pfet_01v8 w=50 l=1.2 ad=14.5 as=14.5 pd=100.58 ps=100.58   $ 60 um2 of regular Vt, matched as the slow pair, and W/L 42 for tail headroom at ten times its current
-XMRB SR SL TR VDD sky130_fd_pr__pfet_01v8 w=50 l=1.2 ad=14.5 as=14.5 pd=100.58 ps=100.58   $ gate on OUT, where it is most of the load
+XMRB SR SF1 TR VDD sky130_fd_pr__pfet_01v8 w=50 l=1.2 ad=14.5 as=14.5 pd=100.58 ps=100.58   $ on OUT its gate put a pole at the fast loop's crossover
 XMRD DR DR VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=16 ad=0.58 as=0.58 pd=4.58 ps=4.58   $ 32 um2 at W/L 1/8, which keeps its gm below the pair's
 XMRM SR DR VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=16 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMIP RST RST_N VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42

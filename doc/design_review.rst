@@ -47,7 +47,9 @@ Findings of the first review
        pole stays above the loop, and 10 fF on the CSA's high-impedance node keeps the C_F
        loop below the follower's pole at 10 fF.
      - ``stability``: fast_pm_deg, the lower of the breaks at the pair's gate and at the
-       follower output, at 10, 25, 50 and 100 fF, 0 and 20 nA. Lowest 52.2 degrees (ff_hot, 10 fF, follower break); cascode 74.3, slow loop 79.4.
+       follower output with SL on OUT, at 10, 25, 50 and 100 fF, 0 and 20 nA. Drawn: lowest
+       55.9 degrees (ff_hot, 100 fF, pair break); cascode 76.8, slow loop 71.2, and the
+       settling loop, printed, 50.5.
    * - R5
      - The ENC budget left out most of the parallel noise.
      - Risks the ENC row extracted at ff_hot.
@@ -226,7 +228,7 @@ same tree or of the CSA's own design runs, as named.
 Findings of the review of the drawn channel
 -------------------------------------------
 
-The drawn channel was reviewed by case as well (R19 to R32). R25 to R28 belong to later work on
+The drawn channel was reviewed by case as well (R19 to R33). R25 to R28 belong to later work on
 the model, the trim procedure and the drawing, and are not covered here. Figures are from the
 runs named in each row, on this tree unless a commit is given; "drawn" means the extracted CSA in
 the channel with the other blocks as schematics.
@@ -339,6 +341,11 @@ the channel with the other blocks as schematics.
      - Minor for one channel.
      - The preamp's cascodes leave the VTH-side gate's coupling smaller.
      - ``sequence``: vth_kick_mv, printed at every corner.
+   * - R33
+     - With SL on OUT, as wired, the fast loop had 27 to 35 degrees at 10 fF.
+     - High, a binding row.
+     - The settling pair's gate sits behind the first 55 kOhm of the SL string.
+     - ``stability``, row fast_loop_pm.
 
 Offset budget at tt
 -------------------
@@ -409,11 +416,11 @@ sets the firing excess.
 Crossings
 ---------
 
-The table below was taken before this tree's changes to the slow loop, the preamp and the
-comparator, and has not been rerun on them: VTH, the trim target and the DAC reference of the
-crossings in benches/thresholds.spice are the older ones, so ``make thresholds`` with the
-crossings' names must come before ``make crossings``. R31 stays open until then. VTH and the trim
-target were tuned at each crossing by ``make thresholds``. CSA and discriminator figures are
+The table below, but for its fast-loop margins, was taken before this tree's changes to the slow
+loop, the preamp and the comparator, and has not been rerun on them. VTH, the trim target and
+the DAC reference of each crossing in benches/thresholds.spice are tuned on this tree by ``make
+thresholds`` with the crossings' names, but ``make crossings`` has not been run on them, so R31
+stays open. CSA and discriminator figures are
 schematic runs of the block benches; channel rows marked drawn ran with the extracted CSA.
 
 .. list-table::
@@ -428,45 +435,45 @@ schematic runs of the block benches; channel rows marked drawn ran with the extr
    * - ss, 1.71 V, -20 C (ss_cold)
      - 59
      - 117.6; 119.1 drawn
-     - 61.3; 56.0 drawn
+     - 60.3 drawn
      - 5, 34.5 ns, 22.5 ns drawn
      - 5.48 / 9.78
    * - ss, 1.71 V, 70 C
      - 119
      - 135.4; 139.2 drawn
-     - 59.6
+     - 61.1 drawn
      - 5, 37.2 ns, 22.0 ns drawn
      - 5.66 / 7.90
    * - ff, 1.71 V, 70 C
      - 136
      - 121.0
-     - 57.2
+     - 58.8 drawn
      - 5, 28.3 ns, 17.2 ns
      - 5.04 / 5.35
    * - ff, 1.71 V, -20 C
      - 96
      - 102.2
-     - 56.9
+     - 60.3 drawn
      - 5, 27.0 ns, 16.4 ns
      - 4.57 / 6.11
    * - ss devices, low R and C
      - 103
      - 116.1
-     - 57.1
+     - 59.3 drawn
      - 5, 31.4 ns, 21.7 ns
      - 5.36 / 7.94
    * - ff devices, high R and C
      - 151
      - 121.5; 122.7 drawn
-     - 56.6
+     - 55.7 drawn
      - 5, 34.0 ns, 17.3 ns drawn
      - 4.93 / 5.36
 
 Schematic figures of the crossings other than ss_cold were taken with the standing current at
 30 nA, as now, but before the preamp pair, the settling amplifier and the DAC's unit changed; the sequence there ran on stand-in VTH values
-except where marked drawn. Below 55 degrees (the target before drawing) the fast loop sits at
-52.8 degrees drawn at tt with 10 fF, and ENC misses the 135 e target at ss/1.71 V/70 C; both
-limits hold.
+except where marked drawn. The fast-loop margins alone are this tree's, drawn, with SL on OUT
+(``signoff sim review/crossings.toml stability`` at each crossing), and hold the 55 degrees
+aimed at before drawing. ENC missed the 135 e target at ss/1.71 V/70 C; the limit held.
 
 Changes from the plan
 ---------------------

@@ -111,7 +111,20 @@ Isolation resistor too small
 
 OUT load lost with the old pair
   With the pair behind its resistor, ENC was still 4 e up, because the old pair's gate had been
-  part of OUT's load. The settling amplifier's gate on SL now gives that load back.
+  part of OUT's load. The settling amplifier's gate was then put on SL to give that load back,
+  which the next entry undoes.
+
+Settling pair's gate on OUT
+  With SL tied to OUT, as the channel ties it, the fast loop had 27 to 35 degrees at 10 fF at
+  every corner (drawn), and after 8000 e the CSA output crossed its trip level twice. The
+  stability bench had held SL at AC ground and apart from OUT, so OUT lost the 50/1.2 gate of
+  the settling pair, which put a pole at the crossover. The ENC that this gate had saved was
+  the overshoot of a ringing loop. The gate now sits behind the first 55 kOhm segment of the
+  SL string, and the bench measures the fast loop with SL on OUT: 55.9 degrees or more at every
+  corner and crossing, drawn. The charge gain at the CSA output fell by about 17%, ENC rose by
+  about 11 e, and the settling loop, now printed by the same bench, keeps 49.6 degrees or more.
+  A tap further along the string cost the settling loop about 5 degrees a segment and won
+  back none of the gain (schematic).
 
 Regular-Vt slow pair short of headroom
   An 8/8 regular-Vt pair left the slow tail 37 mV above VDSAT at ss_cold. The pair is 25/2.4

@@ -28,7 +28,7 @@ DEVICES = {
     "MRT": ("pfet_lvt", "RB", "VB_SLOW", "VDD", 10, 1),
     "MRS": ("pfet", "TR", "RST_N", "RB", 1, 0.15),
     "MRA": ("pfet", "DR", "VREF", "TR", 50, 1.2),
-    "MRB": ("pfet", "SR", "SL", "TR", 50, 1.2),
+    "MRB": ("pfet", "SR", "SF1", "TR", 50, 1.2),
     "MRD": ("nfet", "DR", "DR", "VSS", 2, 16),
     "MRM": ("nfet", "SR", "DR", "VSS", 2, 16),
     "MIP": ("pfet", "RST", "RST_N", "VDD", 0.42, 0.15),
@@ -114,7 +114,7 @@ P_ROW = [
 LOWER = ["IN", None, "VREF", "KG", None, "Y", None, "OUT", "X", "SG", "CG", "CB", "VB_SF", "VB_KN",
          "TN", "SE", "EN", "DR", "SR", "DS", "SO", "SN", None, "VDD", "RST_N", "RST"]
 UPPER = ["VSS", "RST_N", "RST", None, "VB_KP", "VB_LOAD", "VB_BOOST", "TP", "CB", "DS", "SO", "TS",
-         "VB_SLOW", "DR", "SR", "TR", "RB", "VB_STAND", "SL", "SF", None, "Y", None, "KG", "VREF", None, "IN"]
+         "VB_SLOW", "DR", "SR", "TR", "RB", "VB_STAND", "SF1", "SF", None, "Y", None, "KG", "VREF", None, "IN"]
 
 # Shared nets whose two tracks meet left of the rows, beside the capacitors, and those that
 # meet past the rows beside the supplies. RST and RST_N stay off the settling nodes there.
@@ -551,29 +551,33 @@ def build(tracks=None):
         d.rect(MET1, x - STUB / 2, min(ends) - 0.16, x + STUB / 2, max(ends) + 0.16)
 
     # SL FILTER
-    # The segments lie above the p row. SL leaves the first segment and SF the last, each
-    # on met3 down to its own track over the pair.
+    # The segments lie above the p row. SL is the port on the first segment. SF leaves the
+    # last segment and SF1 the joint after the first, each on met3 down to its own track.
     sf_pins = [x for x, _, pin in p_row.pins if pin == "SF"]
     x_sf = sum(sf_pins) / len(sf_pins)
     x_sl = x_sf + 1.6
     assert abs(x_sf - jog_right["IN"]) > 1.5 and abs(x_sl - jog_right["IN"]) > 1.5
     top = p_row.y(-(p_width + RAIL_GAP + TAP_H)) + 0.4
     ys = resistor_bank(d, x_sl - 1.0, top + 1.4)
-    for x, y in ((x_sl, ys[0]), (x_sl, ys[-1])):
+    x_sf1 = x_sl - 1.0 + 2 * RES_HEAD + RES_L - 1.0
+    assert abs(x_sf1 - jog_right["IN"]) > 1.5
+    for x, y in ((x_sl, ys[0]), (x_sl, ys[-1]), (x_sf1, ys[0])):
         d.square(MCON, x, y, CUT)
         d.square(MET1, x, y, 0.35)
         via1(d, x, y)
     d.rect(MET2, x_sl - 0.2, ys[0] - 0.65, x_sl + 0.2, ys[0] + 0.2)
-    d.square(VIA2, x_sl, ys[0] - 0.45, 0.2)
+    sl_label = (x_sl, ys[0] - 0.45)
+    d.rect(MET2, x_sf1 - 0.2, ys[0] - 0.65, x_sf1 + 0.2, ys[0] + 0.2)
+    d.square(VIA2, x_sf1, ys[0] - 0.45, 0.2)
     d.rect(MET2, x_sf - 0.2, ys[-1] - 0.2, x_sl + 0.2, ys[-1] + 0.2)
     d.square(VIA2, x_sf, ys[-1], 0.2)
 
-    y_sl, y_sf = track_y[("p", "SL")], track_y[("p", "SF")]
-    d.rect(MET3, x_sl - 0.2, y_sl - 0.3, x_sl + 0.2, ys[0] - 0.15)
+    y_sf1, y_sf = track_y[("p", "SF1")], track_y[("p", "SF")]
+    d.rect(MET3, x_sf1 - 0.2, y_sf1 - 0.3, x_sf1 + 0.2, ys[0] - 0.15)
     d.rect(MET3, x_sf - 0.2, y_sf - 0.3, x_sf + 0.2, ys[-1] + 0.3)
-    d.square(VIA2, x_sl, y_sl, 0.2)
+    d.square(VIA2, x_sf1, y_sf1, 0.2)
     d.square(VIA2, x_sf, y_sf, 0.2)
-    reach[("p", "SL")].append(x_sl)
+    reach[("p", "SF1")].append(x_sf1)
     reach[("p", "SF")].append(x_sf)
 
     for (side, net), xs in reach.items():
@@ -588,6 +592,8 @@ def build(tracks=None):
             d.label(MET1, net, zone + 0.2, p_row.rail_y)
         elif net == "VSS":
             d.label(MET1, net, 0.2, n_row.rail_y)
+        elif net == "SL":
+            d.label(MET2, net, *sl_label)
         else:
             side = "n" if ("n", net) in reach else "p"
             d.label(MET2, net, min(reach[(side, net)]) - 0.1, track_y[(side, net)])

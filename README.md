@@ -51,7 +51,7 @@ item is listed in `signoff/pending`. Figures are tt / ss_cold / ff_hot.
 | firing dispersion at the operating-point code | at most 40 e | 84.0 e | out of reach |
 | firing minus operating-point threshold | at most 100 e | 184.7 / 192.5 / 171.5 e | out of reach |
 | fast-loop phase margin, 10 to 100 fF | at least 50 deg | 52.3 / 55.5 / 53.0 deg | met |
-| power, clock running, buffer off (tt) | at most 50 uW | 45.8 uW | met |
+| power, clock running, buffer off (tt): the channel's VDD and the charge drawn at its CLK pin, without the column's references | at most 50 uW | 45.8 uW | met |
 | power-up: none, hit, none (50 and 100 fF) | 3 | 3 everywhere | met |
 | baseline 5 us after release, 10 samples (tt), 0 nA | at most 1 mV | 0.19 mV | met |
 | COMP low within 20 ns of 1500 e | at most 20 ns | 17.7 / 21.8 / 17.1 ns | out of reach |
@@ -95,10 +95,10 @@ Known weaknesses are listed in `signoff/pending`, each with three recorded attem
 threshold, and that gap varies from channel to channel, so an operating-point trim leaves a wide
 firing spread (dispersion_fired_trimmed); at ss_cold COMP falls 21.8 ns after 1500 e; and at
 ff_hot the comparator draws several times its resting current while COMP is high with a small
-overdrive. Every one of the trim bench's 40 samples at tt is trimmed. Earlier states of this
-tree had one or two samples in 40 whose comparator was pinned by its rest clamp (design review,
-R29). The wider reference device lowers that rate, but it has not been shown on more samples or at
-the other corners.
+overdrive. Every one of the trim bench's 40 samples at tt is trimmed, but on other mismatch
+samples at tt a channel still occurs whose comparator needs a much larger overdrive to fire in
+time, so that it fires above 1000 e at every code and cannot be trimmed. The production
+dispersion holds for the trim bench's samples, not for every channel.
 
 ## Running it
 
@@ -126,6 +126,6 @@ datasheet.
 
 `make thresholds` tunes VTH at each corner so that the nominal channel fires at 1000 e at
 mid-code, and the column's DAC reference so that one code step moves the in-time firing
-threshold by 118 e, and writes `benches/thresholds.spice`. `make review` runs the cases that CI
+threshold by 134 e, and writes `benches/thresholds.spice`. `make review` runs the cases that CI
 leaves out: the trim DAC's end codes and the mode change at every corner, the crossings of the
 corners' ranges, and the trim bench's 40 samples at ss_cold and ff_hot (`make mismatch-corners`).
