@@ -84,36 +84,51 @@ Operating conditions
    * - CLK
      - 40 MHz, charge arriving about 5 ns after a rising edge
 
-The column supplies each bias as a reference current into a diode of the channel's mirror
-device. The channel was designed and verified with these references:
+The column supplies each bias as a reference current into a diode, whose gate voltage is the
+line. The diode is not always the size of the channel's mirror device: VB_SF feeds a follower
+sink of three such units, and VB_SLOW and VB_COMP each feed two devices of different sizes. The
+channel was designed and verified with the diodes of the column stand-in below (W/L in um). n
+such diodes at n times the current give the same line.
 
 .. list-table::
    :header-rows: 1
 
    * - Line
      - Reference
-     - Line
-     - Reference
+     - Diode
    * - VB_LOAD
      - 7 uA
-     - VB_SLOW
-     - 15 nA
+     - pfet_01v8_lvt 3.2/2
    * - VB_BOOST
      - 1 uA
-     - VB_STAND
-     - 30 nA
+     - pfet_01v8_lvt 1/2
    * - VB_SF
      - 1.2 uA
-     - VB_PRE
+     - nfet_01v8 1/2
+   * - VB_KN
+     - 60 nA
+     - nfet_01v8 1/4
+   * - VB_KP
+     - 60 nA
+     - pfet_01v8_lvt 1/4
+   * - VB_STAND
+     - 30 nA
+     - pfet_01v8_lvt 1/16
+   * - VB_SLOW
+     - 15 nA
+     - pfet_01v8_lvt 1/4
+   * - VB_PRE
      - 4 uA
-   * - VB_KN, VB_KP
-     - 60 nA each
-     - VB_DAC
-     - tuned, 84 to 110 nA
+     - pfet_01v8 40/1
+   * - VB_DAC
+     - tuned, 71.6 to 90.6 nA
+     - pfet_01v8 0.42/10
    * - VB_COMP
      - 1 uA
-     - VB_BUF
+     - pfet_01v8 2/1
+   * - VB_BUF
      - 4 uA
+     - pfet_01v8 8/1
 
 Operation
 ---------
@@ -129,7 +144,8 @@ Power-up and reset
 Hits
    Charge arriving in a crossing is reported as HIT = 1 from the CLK edge that ends that
    crossing to the next edge. A comparator that stays high across an edge sets nothing new, so
-   a charge that keeps the comparator high into the next crossing is not counted twice.
+   a charge that keeps the comparator high into the next crossing is not counted twice. On the
+   mapped cells a comparator edge close to a CLK edge is lost, counted in neither crossing.
 
 Mode changes
    EN and BUF_EN change only while RST_N is low. The test buffer takes about 320 ns to turn on.
@@ -158,6 +174,10 @@ Operating notes
    - The in-time firing threshold lies about 200 e above the operating-point threshold, and this
      gap varies from channel to channel by about 90 e rms. A trim made on operating points keeps
      that spread, so the production trim works on firing thresholds.
+   - Every one of the trim bench's 40 samples at tt is trimmed, but on other mismatch samples at
+     tt a channel still occurs whose comparator needs a much larger overdrive to fire in time, so
+     that it fires above 1000 e at every code and cannot be trimmed. The production dispersion
+     holds for the trim bench's samples, not for every channel.
 
 Results
 -------
@@ -227,7 +247,7 @@ pre-trim spread.
      - 50 deg
      - 52.3 deg
      - tt, 10 fF
-   * - Power, clock running, buffer off
+   * - Power, clock running, buffer off: the channel's VDD and the charge drawn at its CLK pin, without the column's references
      - 50 uW
      - 45.8 uW
      - tt
@@ -356,7 +376,7 @@ this tree's slow loop, preamp, comparator and DAC step, and have not been rerun 
 transistor figure of the same procedure is the production dispersion in the results above.
 
 The hit logic's Icarus bench around the model (``tb/``) gives 0 failures, including comparator
-edges 50 ps before and 200 ps after CLK, and no unknown output after reset. The kit's stock
+edges 50 ps before and 200 ps after CLK (in RTL; on the mapped cells both edges are lost), and no unknown output after reset. The kit's stock
 OpenROAD flow (``scripts/flow.sh``, sky130hd, slow and fast Liberty corners with a 5% derate)
 routes it with no violation and no antenna violation, with setup slack 0.25 / 1.12 ns and hold
 slack 0.87 / 0.21 ns at the slow / fast corner (CI run).
