@@ -154,25 +154,25 @@ Threshold and trim
    VTH is set so that a nominal channel at mid-code fires at 1000 e, counting only a comparator
    edge within 19 ns of the charge, so that HIT takes it at the edge that ends the crossing. The
    column's DAC reference (VB_DAC) is set with VTH, as a chip's trim range is set with its
-   threshold, so that one code step moves the in-time firing threshold by 118 e at every corner
-   (83.8 / 98.6 / 110.5 nA at ss_cold / tt / ff_hot), about 106 e in operating points. The range
-   above mid-code then covers 3.7 times the pre-trim firing spread at tt (3.68 in the trim bench). The trim code of each channel comes from the production
-   procedure (see Trim procedure), which finds each code's 50% point from S-curves of injected
-   charge and picks the code nearest the target.
+   threshold, so that one code step moves the in-time firing threshold by 134 e at every corner
+   (81.5 / 93.1 / 103.1 nA at ss_cold / tt / ff_hot). The range above mid-code then covers
+   3.69 times the pre-trim firing spread at tt (trim bench). The trim code of each channel comes
+   from the production procedure (see Trim procedure), which finds each code's 50% point from
+   S-curves of injected charge and picks the code nearest the target.
 
 Operating notes
    - Four 8000 e charges in consecutive crossings raise the threshold by about 160 e for about
      a microsecond, while the leakage loop recovers.
-   - An 8000 e charge pulls the column's VTH line down by 2.8 mV at ss_cold (through the bench's
-     10 kOhm and 1 pF), about 100 e on every pixel of the column for some 10 ns.
-   - At ss_cold the comparator falls 22.2 ns after a 1500 e charge, so a second 1500 e charge
+   - An 8000 e charge pulls the column's VTH line down by 2.9 mV at ss_cold (through the bench's
+     10 kOhm and 1 pF), about 150 e on every pixel of the column for some 10 ns.
+   - At ss_cold the comparator falls 22.8 ns after a 1500 e charge, so a second 1500 e charge
      in the next crossing still gives a hit, but with little time to spare.
    - At ff_hot the comparator draws several times its resting current while its output is high
      with a small overdrive.
    - For a nominal channel the lowest codes put the threshold below the baseline, so the channel
      fires at rest there. Only channels whose own offset needs them are trimmed to those codes.
-   - The in-time firing threshold lies about 200 e above the operating-point threshold, and this
-     gap varies from channel to channel by about 90 e rms. A trim made on operating points keeps
+   - The in-time firing threshold lies about 150 e above the operating-point threshold, and this
+     gap varies from channel to channel by about 80 e rms. A trim made on operating points keeps
      that spread, so the production trim works on firing thresholds.
    - Every one of the trim bench's 40 samples at tt is trimmed, but on other mismatch samples at
      tt a channel still occurs whose comparator needs a much larger overdrive to fire in time, so
@@ -182,14 +182,14 @@ Operating notes
 Results
 -------
 
-Transistor figures come from ``bash .ci/run`` on a clean clone of commit 4b32ffb (``signoff run
+Transistor figures come from ``bash .ci/run`` on a clean clone of commit 5e1ead5 (``signoff run
 signoff/taypix.toml``), at tt (1.8 V, 27 C), ss_cold (1.71 V, -20 C, high R and C) and ff_hot
 (1.89 V, 70 C, low R and C). Every channel bench simulates the drawn CSA extracted (capacitance
 only) inside the channel; the other blocks are schematics with estimated wire loads. ENC is an
 estimate from .noise, because ngspice has no periodic noise analysis. The production dispersion is
 the spread of the in-time firing thresholds, in the charge that flows through C_inj, at the code
 that a firing-threshold trim picks for each of the 40 mismatch samples; the 30 e aimed at needs a
-smaller step than 118 e (34 e of quantization), which the range row allows only with a smaller
+smaller step than 134 e (39 e of quantization), which the range row allows only with a smaller
 pre-trim spread.
 
 .. list-table::
@@ -205,7 +205,7 @@ pre-trim spread.
      - all
    * - 8000 e back below threshold after
      - 40 ns
-     - 33.9 ns
+     - 34.4 ns
      - ss_cold
    * - 1200 e hits, 800 e does not
      - both
@@ -213,47 +213,47 @@ pre-trim spread.
      - tt
    * - ENC, 50 fF, 20 nA (estimate)
      - 150 e
-     - 129.3 e
+     - 137.5 e
      - ff_hot
    * - ENC at -20 C (stretch)
      - 100 e
-     - 115.8 e
+     - 129.8 e
      - ss_cold
    * - Threshold shift, 0 to 20 nA
      - 60 e
-     - 2.7 e
+     - 4.2 e
      - ss_cold
    * - Dispersion after trim, operating points
      - 40 e
-     - 26.5 e
+     - 29.3 e
      - tt, 40 samples
    * - Dispersion after the production trim, in-time firing, true charge
      - 40 e
-     - 35.5 e
+     - 37.6 e
      - tt, 40 samples
    * - Pre-trim spread, operating points / firing
      - printed
-     - 153.5 / 197.2 e
+     - 186.6 / 225.6 e
      - tt, 40 samples
    * - Trim range above mid-code, in pre-trim firing spreads
      - 3.5
-     - 3.68
+     - 3.69
      - tt, 40 samples
    * - Firing dispersion at the operating-point code
      - 40 e
-     - 84.0 e (out of reach)
+     - 79.1 e (out of reach)
      - tt, 40 samples
-   * - Fast-loop phase margin, 10 to 100 fF
+   * - Fast-loop phase margin, 10 to 100 fF, SL on OUT
      - 50 deg
-     - 52.3 deg
-     - tt, 10 fF
+     - 55.9 deg
+     - ff_hot, 100 fF
    * - Power, clock running, buffer off: the channel's VDD and the charge drawn at its CLK pin, without the column's references
      - 50 uW
-     - 45.8 uW
+     - 45.5 uW
      - tt
-   * - Baseline 5 us after release, 0 nA
+   * - Baseline 5 us after release, 0 and 20 nA
      - 1 mV
-     - 0.19 mV
+     - 0.24 mV
      - tt, 10 samples
    * - 1500 e in two crossings
      - hit, hit
@@ -261,27 +261,27 @@ pre-trim spread.
      - all
    * - COMP low after 1500 e
      - 20 ns
-     - 21.8 ns (out of reach)
+     - 22.8 ns (out of reach)
      - ss_cold
    * - Firing minus operating-point threshold
      - 100 e
-     - 192.5 e (out of reach)
-     - ss_cold
+     - 150.5 e (out of reach)
+     - tt
    * - HIT for 5% above the firing threshold, 5 ns after CLK
      - hit
      - hit
      - all
    * - Firing threshold shift, arrival 4 or 6 ns after CLK
      - 50 e
-     - 0.17 e
+     - 0.41 e
      - tt
    * - Comparator current with COMP high, over rest
      - 1.5
-     - 6.8 (out of reach)
+     - 6.79 (out of reach)
      - ff_hot
    * - VTH line kick from 8000 e, through 10 kOhm and 1 pF
      - printed
-     - 3.0 mV
+     - 3.4 mV
      - ff_hot
 
 Model and logic
@@ -294,7 +294,7 @@ level offset, a comparator offset, a DAC step scale and noise from the ENC, with
 shift. A code that puts the threshold below the baseline holds COMP high, so the channel gives
 no hits there. It drives ``rtl/hit_logic.sv``. The equations are stepped by Heun's method at
 50 ps, and injections read their edges from a table built once per threshold level, with points
-half an octave apart (within 4 ps of the equations on the rising edge and 20 ps on the falling
+half an octave apart (within 5.2 ps of the equations on the rising edge and 18.6 ps on the falling
 edge at the three corners).
 
 The ``model`` bench takes every parameter from block simulations at the corner and compares the
@@ -311,27 +311,26 @@ model's firing threshold with the transistor channel's at mid-code, the row, and
      - ff_hot
    * - Model minus transistors, mid-code threshold
      - 30 e
-     - -11.8 e
-     - -0.7 e
-     - -21.9 e
+     - -9.4 e
+     - 23.1 e
+     - -25.6 e
    * - Model minus transistors, code 4
      - printed
-     - -40.6 e
-     - -30.6 e
-     - -39.4 e
+     - -29.4 e
+     - -8.2 e
+     - -29.3 e
    * - Model minus transistors, code 12
      - printed
-     - 39.3 e
-     - 10.6 e
-     - 15.6 e
+     - 24.4 e
+     - 73.1 e
+     - -6.8 e
    * - Trim DAC, largest step error
      - 0.5 LSB
-     - 0.03
      - 0.02
      - 0.03
+     - 0.02
 
-These come from ``signoff sim signoff/taypix.toml model`` at each corner on this tree, with the
-drawn CSA, and count a COMP rise only within 19 ns of the charge on both sides. The model's time
+These come from the model bench in the CI run of commit 5e1ead5, with the drawn CSA, and count a COMP rise only within 19 ns of the charge on both sides. The model's time
 over threshold is about 51 ns at 8000 e against about 31 ns on the transistors (older figures),
 so it is not used for timing beyond the threshold.
 
@@ -398,8 +397,8 @@ The plots are drawn by ``scripts/plots.py`` (``make plots``) and the layout view
 
 .. figure:: enc_cdet.png
 
-   ENC against detector capacitance at tt and 20 nA, drawn CSA (noise bench, an estimate): 93,
-   104, 122, 140 and 159 e at 10, 25, 50, 75 and 100 fF. The 150 e limit applies at 50 fF.
+   ENC against detector capacitance at tt and 20 nA, drawn CSA (noise bench, an estimate): 101,
+   112, 132, 151 and 169 e at 10, 25, 50, 75 and 100 fF. The 150 e limit applies at 50 fF.
 
 .. figure:: scurves.png
 

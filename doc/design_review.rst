@@ -171,8 +171,8 @@ same tree or of the CSA's own design runs, as named.
      - The noise bench reads .noise at SIG - TH over the transient gain there at 500 e (below
        threshold, so the comparator does not switch), and prints the CSA-output figure beside
        it, with each device's share.
-     - ``noise``, drawn: 119.1 / 119.5 / 124.6 e at ss_cold / tt / ff_hot; 139.2 e at
-       ss/1.71 V/70 C. CI also prints the schematic figure (``make noise-schematic``).
+     - ``noise``, drawn: 131.6 / 129.8 / 137.5 e at tt / ss_cold / ff_hot (CI run of commit
+       5e1ead5). CI also prints the schematic figure (``make noise-schematic``).
    * - R14
      - COMP fell 28 ns after 1500 e at ss_cold, and a 13 to 15 mV step reached SIG - TH when
        COMP switched.
@@ -210,9 +210,8 @@ same tree or of the CSA's own design runs, as named.
        release-to-first-valid-crossing time is 5 us. Every bench that counts crossings after a
        release (sequence, double, threshold, startup, mode_change) keeps CLK low for that time
        and starts it four crossings before the first counted one.
-     - Row release_settling (startup, 10 samples at tt, 50 fF, 0 and 20 nA), drawn: 0.57 mV
-       worst without leakage, 0.08 mV at 20 nA. 3.5 us after release the worst sample was 1.13
-       mV off without leakage.
+     - Row release_settling (startup, 10 samples at tt, 50 fF, 0 and 20 nA), drawn: 0.24 mV
+       worst without leakage, 0.02 mV at 20 nA (CI run of commit 5e1ead5).
    * - R17
      - ``make crossings`` stopped before running, and the crossings were not run.
      - The corners could not count as closed.
@@ -250,10 +249,10 @@ the channel with the other blocks as schematics.
        true injected charge, bisected to about 1.2 e at the codes around the predicted one, and
        the code nearest 1000 e. The pre-trim spread was cut at its sources (R20, R21) and the
        DAC's step is tuned with VTH (R30).
-     - Row dispersion_production (trim, 40 samples at tt, drawn): 35.5 e, against 45.6 e
-       for the design before (39 samples). One 118 e step over the square root of 12 is 34 e, so
-       the 30 e target needs a smaller step, which the range row allows only with a smaller
-       pre-trim spread (see the offset budget below).
+     - Row dispersion_production (trim, 40 samples at tt, drawn, CI run of commit 5e1ead5):
+       37.6 e, against 45.6 e for the design before (39 samples). One 134 e step over the
+       square root of 12 is 39 e, so the 30 e target needs a smaller step, which the range row
+       allows only with a smaller pre-trim spread (see the offset budget below).
    * - R20
      - The CSA baseline (4.13 mV rms, 147 e) and the discriminator (about 150 e) shared the
        pre-trim spread, and no document assigned it to a device.
@@ -264,7 +263,9 @@ the channel with the other blocks as schematics.
        cost the fast loop 10 degrees. The offset budget by block is below.
      - ``baseline`` (40 samples at tt, drawn): 2.05 mV against 4.18 mV before; 2.06 mV in the
        trim bench's baseline_mv. Pre-trim spread 153 e in operating points and 197 e in firing
-       thresholds, against 197 e and 252 e before.
+       thresholds (CI run of commit 4b32ffb), against 197 e and 252 e before. Since the fast loop
+       stopped ringing (R33) the charge gain is 17% lower, and the spreads are 187 e and 226 e
+       (CI run of commit 5e1ead5).
    * - R21
      - The preamp's 2.2 ns pole was blamed for most of the firing excess.
      - High.
@@ -327,8 +328,8 @@ the channel with the other blocks as schematics.
      - The column's DAC reference is tuned with VTH by ``make thresholds``, as a chip's trim
        range is set with its threshold: the tune bench scales it so that the in-time firing step
        between codes 4 and 12 is the chosen step at every corner.
-     - ``tune``: step_e 118.3 / 118.3 / 118.1 e at tt / ss_cold / ff_hot, with the reference at
-       98.6 / 83.8 / 110.5 nA. ``make mismatch-corners`` (trim at ss_cold and ff_hot, 40 samples
+     - ``tune``: step_e 134.3 / 134.3 / 134.2 e at tt / ss_cold / ff_hot, with the reference at
+       93.1 / 81.5 / 103.1 nA (``make thresholds``). ``make mismatch-corners`` (trim at ss_cold and ff_hot, 40 samples
        each) was not run on this tree.
    * - R31
      - Crossings with almost no margin.
@@ -351,9 +352,10 @@ Offset budget at tt
 -------------------
 
 Each source's sigma at its own node, from fixed-seed mismatch runs at tt, and referred to the CSA
-output through the charge gain there (28 to 29 uV/e). Block figures are schematic runs of each
-block's own bench (40 samples); channel figures are the trim bench's 40 samples on the drawn CSA
-(``bash .ci/run`` on a clean clone of commit 4b32ffb).
+output through the charge gain there (24.2 uV/e). Block figures are schematic runs of each
+block's own bench (40 samples), taken before the fast loop's change (R33), which does not touch
+those blocks; channel figures are the trim bench's 40 samples on the drawn CSA (``bash .ci/run``
+on a clean clone of commit 5e1ead5).
 
 .. list-table::
    :header-rows: 1
@@ -365,28 +367,28 @@ block's own bench (40 samples); channel figures are the trim bench's 40 samples 
      - Run
    * - Slow amplifier, through the baseline
      - 4.05 mV, 144 e
-     - 2.06 mV at OUT
-     - 70 e
+     - 2.09 mV at OUT
+     - 86 e
      - ``baseline`` (drawn) and the trim bench's baseline_mv
    * - Settling amplifier, at the release
      - held baseline 6.2 mV rms, 2.30 mV left at 5 us
-     - held baseline 0.68 mV rms, 0.19 mV left at 5 us
+     - handover 2.43 mV rms, 0.24 mV left at 5 us
      - none once settled
      - ``startup``, 10 samples, drawn
    * - Preamp pair and loads, DAC at mid-code
      - 2.82 mV
      - 2.82 mV at its input
-     - 100 e
+     - 117 e
      - ``preamp_block``
    * - Comparator pair and first stage
      - 4.79 mV at its input
      - about 5.0 mV at its input, over a gain of 1.58
-     - 112 e
+     - 131 e
      - ``comparator_block``, ``comparator_states`` (20 samples)
    * - Comparator second stage, through the firing excess
      - 79 e
-     - 4.1 mV of firing excess at its input
-     - 85 e
+     - 3.0 mV of firing excess at its input
+     - 79 e
      - the trim bench's firing minus operating-point threshold at mid-code
    * - DAC units at mid-code
      -
@@ -400,18 +402,18 @@ block's own bench (40 samples); channel figures are the trim bench's 40 samples 
      - the trim bench's charge_ratio
    * - C_F and the charge gain
      -
-     - 0.9% of gain
-     - 9 e at 1000 e
+     - 0.8% of gain
+     - 8 e at 1000 e
      - the trim bench's gain_uv_per_e
 
-The quadrature sum of the operating-point sources is about 167 e, against 153 e measured by the
-trim bench (197 e before). The block figures were taken with stand-ins for their neighbours (the
-comparator's input from 34 kOhm sources at a fixed common mode), and a sigma from 40 samples
-carries about 11% of its own uncertainty, which covers the difference. With the firing excess the
-sum is about 187 e, against a measured pre-trim firing spread of 197 e (252 e before). The slow
-amplifier's share is now the smallest of the three large ones; what is left is the preamp's pair,
-whose area the CSA's fast loop cannot afford to grow, and the comparator, whose second stage also
-sets the firing excess.
+The quadrature sum of the operating-point sources is about 196 e, against 187 e measured by the
+trim bench (153 e at the higher gain of the ringing loop, 197 e before that). The block figures
+were taken with stand-ins for their neighbours (the comparator's input from 34 kOhm sources at a
+fixed common mode), and a sigma from 40 samples carries about 11% of its own uncertainty, which
+covers the difference. With the firing excess the sum is about 212 e, against a measured pre-trim
+firing spread of 226 e (197 e and 252 e before). The slow amplifier's share is now the smallest of
+the three large ones; what is left is the preamp's pair, whose area the CSA's fast loop cannot
+afford to grow, and the comparator, whose second stage also sets the firing excess.
 
 Crossings
 ---------

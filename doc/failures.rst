@@ -121,8 +121,9 @@ Settling pair's gate on OUT
   the settling pair, which put a pole at the crossover. The ENC that this gate had saved was
   the overshoot of a ringing loop. The gate now sits behind the first 55 kOhm segment of the
   SL string, and the bench measures the fast loop with SL on OUT: 55.9 degrees or more at every
-  corner and crossing, drawn. The charge gain at the CSA output fell by about 17%, ENC rose by
-  about 11 e, and the settling loop, now printed by the same bench, keeps 49.6 degrees or more.
+  corner and crossing, drawn. The charge gain at the CSA output fell by 17% (schematic, tt), ENC
+  rose by 8 to 14 e (drawn), and the settling loop, now printed by the same bench, keeps 49.6
+  degrees or more.
   A tap further along the string cost the settling loop about 5 degrees a segment and won
   back none of the gain (schematic).
 
