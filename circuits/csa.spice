@@ -54,7 +54,7 @@ XMSX DS RST SO VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42
 XMRT RB VB_SLOW VDD VDD sky130_fd_pr__pfet_01v8_lvt w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58   $ about 30 units, short to keep VB_SLOW light
 XMRS TR RST_N RB VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMRA DR VREF TR VDD sky130_fd_pr__pfet_01v8 w=50 l=1.2 ad=14.5 as=14.5 pd=100.58 ps=100.58   $ 60 um2 of regular Vt, matched as the slow pair, and W/L 42 for tail headroom at ten times its current
-XMRB SR SF1 TR VDD sky130_fd_pr__pfet_01v8 w=50 l=1.2 ad=14.5 as=14.5 pd=100.58 ps=100.58   $ on OUT its gate put a pole at the fast loop's crossover
+XMRB SR SF1 TR VDD sky130_fd_pr__pfet_01v8 w=50 l=1.2 ad=14.5 as=14.5 pd=100.58 ps=100.58   $ gate behind 55 kOhm, off the fast loop's crossover
 XMRD DR DR VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=16 ad=0.58 as=0.58 pd=4.58 ps=4.58   $ 32 um2 at W/L 1/8, which keeps its gm below the pair's
 XMRM SR DR VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=16 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMIP RST RST_N VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
