@@ -437,7 +437,7 @@ schematic runs of the block benches; channel rows marked drawn ran with the extr
    * - ss, 1.71 V, -20 C (ss_cold)
      - 59
      - 117.6; 119.1 drawn
-     - 60.3 drawn
+     - 60.2 drawn
      - 5, 34.5 ns, 22.5 ns drawn
      - 5.48 / 9.78
    * - ss, 1.71 V, 70 C

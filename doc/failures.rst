@@ -123,9 +123,8 @@ Settling pair's gate on OUT
   SL string, and the bench measures the fast loop with SL on OUT: 55.9 degrees or more at every
   corner and crossing, drawn. The charge gain at the CSA output fell by 17% (schematic, tt), ENC
   rose by 8 to 14 e (drawn), and the settling loop, now printed by the same bench, keeps 49.6
-  degrees or more.
-  A tap further along the string cost the settling loop about 5 degrees a segment and won
-  back none of the gain (schematic).
+  degrees or more. A tap further along the string cost the settling loop about 5 degrees a
+  segment and won back none of the gain (schematic).
 
 Regular-Vt slow pair short of headroom
   An 8/8 regular-Vt pair left the slow tail 37 mV above VDSAT at ss_cold. The pair is 25/2.4

@@ -114,7 +114,7 @@ run` on every configuration in `signoff/`, and the pending list):
 
     make test
 
-The sequence deck takes about 3 minutes of one core at a corner, and `make test` about 83 minutes
+The sequence deck takes about 3 minutes of one core at a corner, and `make test` about 84 minutes
 on 8 cores (CI's run of this tree, with the model, the flow and the logic bench). That is over
 the 30 minutes aimed at: the release-settling samples of the startup bench and the trim bench's
 40 samples take about half of it.
