@@ -185,7 +185,8 @@ Results
 Transistor figures come from ``bash .ci/run`` on a clean clone of commit 5e1ead5 (``signoff run
 signoff/taypix.toml``), at tt (1.8 V, 27 C), ss_cold (1.71 V, -20 C, high R and C) and ff_hot
 (1.89 V, 70 C, low R and C). Every channel bench simulates the drawn CSA extracted (capacitance
-only) inside the channel; the other blocks are schematics with estimated wire loads. ENC is an
+only) inside the channel, and the hit logic on its kit cells extracted from the kit's layout; the
+other blocks are schematics with estimated wire loads. ENC is an
 estimate from .noise, because ngspice has no periodic noise analysis. The production dispersion is
 the spread of the in-time firing thresholds, in the charge that flows through C_inj, at the code
 that a firing-threshold trim picks for each of the 40 mismatch samples; the 30 e aimed at needs a

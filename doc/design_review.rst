@@ -72,11 +72,11 @@ Findings of the first review
      - Comparator edges near CLK are lost, and a set gated by P gives a false hit when the
        comparator stays high across an edge.
      - The gated set blocks the sequence.
-     - P steers only the latches' D inputs and clears, never a clock. The remaining window is
-       stated.
+     - P steers only the latches' clears, never a clock; their D is tied high. The remaining
+       window is stated.
      - The sequence row (the comparator stays high across an edge). The gate-level cases 50 ps
-       before and 200 ps after CLK come with the logic bench, which is not built yet; the
-       transistor-level block bench shows both edges lost at every corner.
+       before and 200 ps after CLK are in the logic bench; the transistor-level block bench, on
+       the extracted kit cells, shows both edges lost at every corner.
    * - R9
      - Logic power is 7.5 to 8.5 uW, not 5 to 6.
      - Minor.

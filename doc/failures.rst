@@ -317,6 +317,15 @@ Setup miss on the latch-to-HIT path in the flow
   1.5 ns bound by 0.04 ns, because abc chose a mux2_4 that the resizer could not change. With
   ABC_AREA the mux is built from NAND gates and the slack is +0.25 ns.
 
+Power over the limit on extracted kit cells
+  With the hit logic's kit cells extracted from the kit's layout, the power bench read 50.2 uW
+  at tt (`signoff sim`), against 45.5 uW on the kit's plain netlist, which has no junction
+  areas or wiring. Each latch's D followed the phase, so at every CLK edge it ran through the
+  open master of a flip-flop that COMP was not clocking, and it loaded the phase net. D is now
+  tied high by a tie cell, and the phase steers only the clears, which already hold the idle
+  latch at 0: 48.6 uW in the same run. An OR in place of the output mux read 48.2 uW but missed
+  the flow's 1.5 ns bound from the latches by 0.03 ns, and was not kept.
+
 Reset and enable timed against COMP
   The first constraints put the CLK-to-COMP bound on EN and RST_N as well (-3.67 ns). Both
   change only under reset, so they are false paths to COMP, with the reason in the SDC.

@@ -24,8 +24,10 @@ module hit_logic (
 
     // LATCHES
     // The latch that is not collecting is held in reset, so the one sampled at a CLK
-    // edge is clear for the whole next crossing. The phase steers only D and the
-    // reset, never a clock, so a comparator held high across an edge sets nothing.
+    // edge is clear for the whole next crossing. The phase steers only the resets,
+    // never a clock, so a comparator held high across an edge sets nothing.
+    // D is tied high: a D that followed the phase ran through the open master of
+    // both flip-flops at every CLK edge.
     assign clear0_n = enabled & ~phase;
     assign clear1_n = enabled & phase;
 
@@ -33,13 +35,13 @@ module hit_logic (
         if (!clear0_n)
             latch0 <= 1'b0;
         else
-            latch0 <= ~phase;
+            latch0 <= 1'b1;
 
     always_ff @(posedge COMP or negedge clear1_n)
         if (!clear1_n)
             latch1 <= 1'b0;
         else
-            latch1 <= phase;
+            latch1 <= 1'b1;
 
     // SAMPLE
     assign sampled = phase ? latch1 : latch0;

@@ -12,6 +12,7 @@ COMMAND = "python3 scripts/hit_logic_spice.py"
 CELL_SPICE = "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
 SUPPLY = {"VPWR": "VDD", "VPB": "VDD", "VGND": "VSS", "VNB": "VSS"}
 OUTPUT_PINS = ("Q", "X", "Y")
+TIE_PINS = ("HI", "LO")  # a tie cell's unused output is left open
 
 
 def run_yosys(script, build):
@@ -81,6 +82,8 @@ def write_spice(netlist, top, output):
                 if not isinstance(bit, int):
                     sys.exit(f"constant on {cell['type']}.{pin}: map it to a tie cell")
                 nodes.append(names[bit])
+            elif pin in TIE_PINS:
+                nodes.append(f"open{number}")
             else:
                 sys.exit(f"{cell['type']}.{pin} is not connected")
         lines.append(f"x{number} {' '.join(nodes)} {cell['type']}")

@@ -26,7 +26,7 @@ set_timing_derate -late 1.05
 # COMP has no phase to CLK, so these paths get a bound instead of a setup and hold check.
 # A comparator edge is lost, not counted in the next crossing, if it comes closer to the CLK
 # edge than the path from the latches to the HIT flop (before the edge) or from the phase
-# flop to the latches' D and clear (after it). Each bound holds one side of that window to
+# flop to the latches' clears (after it). Each bound holds one side of that window to
 # 1.5 ns from the clock pins.
 set_max_delay 1.5 -ignore_clock_latency -from [get_clocks COMP] -to [get_clocks CLK]
 set_false_path -hold -from [get_clocks COMP] -to [get_clocks CLK]

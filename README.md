@@ -20,7 +20,8 @@ is a threshold dispersion of 40 e rms after trim at a threshold of 1000 e.
 The blocks are hand-written SPICE subcircuits in `circuits/`, one a file, with the reason for
 each size beside the device. `circuits/channel.spice` connects them with estimated wire loads.
 The hit logic is `rtl/hit_logic.sv`, mapped onto sky130_fd_sc_hd cells by Yosys
-(`make hit_logic` writes `circuits/hit_logic.spice`). The benches in `benches/` are plain
+(`make hit_logic` writes `circuits/hit_logic.spice`); the benches take it on its kit cells
+extracted from the kit's layout (`make hit-logic-extracted`). The benches in `benches/` are plain
 ngspice decks around the channel, with a stand-in for the column's biases and a detector model
 of C_D and leakage with its shot noise.
 
@@ -28,7 +29,8 @@ of C_D and leakage with its shot noise.
 
 Figures from `bash .ci/run` on a clean clone of commit 5e1ead5 (`signoff run
 signoff/taypix.toml`, read from its run folders). The CSA is drawn (`layout/csa.py`, `make gds`)
-and every channel bench simulates its extracted netlist, with the other blocks as schematics.
+and every channel bench simulates its extracted netlist, with the hit logic on extracted kit
+cells and the other blocks as schematics.
 signoff/csa.toml checks the drawing (DRC clean in KLayout and Magic, LVS matched, SIGNOFF PASS)
 and its charge gain alone. VTH, the trim target and the DAC reference at each corner come from
 `make thresholds`. Every open item is listed in `signoff/pending`. Figures are tt / ss_cold /
