@@ -165,7 +165,7 @@ Operating notes
      a microsecond, while the leakage loop recovers.
    - An 8000 e charge pulls the column's VTH line down by 2.9 mV at ss_cold (through the bench's
      10 kOhm and 1 pF), about 150 e on every pixel of the column for some 10 ns.
-   - At ss_cold the comparator falls 22.8 ns after a 1500 e charge, so a second 1500 e charge
+   - At ss_cold the comparator falls 22.9 ns after a 1500 e charge, so a second 1500 e charge
      in the next crossing still gives a hit, but with little time to spare.
    - At ff_hot the comparator draws several times its resting current while its output is high
      with a small overdrive.
@@ -182,7 +182,7 @@ Operating notes
 Results
 -------
 
-Transistor figures come from ``bash .ci/run`` on a clean clone of commit 5e1ead5 (``signoff run
+Transistor figures come from ``bash .ci/run`` on a clean clone of commit d62f0a7 (``signoff run
 signoff/taypix.toml``), at tt (1.8 V, 27 C), ss_cold (1.71 V, -20 C, high R and C) and ff_hot
 (1.89 V, 70 C, low R and C). Every channel bench simulates the drawn CSA extracted (capacitance
 only) inside the channel, and the hit logic on its kit cells extracted from the kit's layout; the
@@ -222,7 +222,7 @@ pre-trim spread.
      - ss_cold
    * - Threshold shift, 0 to 20 nA
      - 60 e
-     - 4.2 e
+     - 4.1 e
      - ss_cold
    * - Dispersion after trim, operating points
      - 40 e
@@ -230,11 +230,11 @@ pre-trim spread.
      - tt, 40 samples
    * - Dispersion after the production trim, in-time firing, true charge
      - 40 e
-     - 37.6 e
+     - 37.8 e
      - tt, 40 samples
    * - Pre-trim spread, operating points / firing
      - printed
-     - 186.6 / 225.6 e
+     - 186.7 / 225.6 e
      - tt, 40 samples
    * - Trim range above mid-code, in pre-trim firing spreads
      - 3.5
@@ -250,7 +250,7 @@ pre-trim spread.
      - ff_hot, 100 fF
    * - Power, clock running, buffer off: the channel's VDD and the charge drawn at its CLK pin, without the column's references
      - 50 uW
-     - 45.5 uW
+     - 48.6 uW
      - tt
    * - Baseline 5 us after release, 0 and 20 nA
      - 1 mV
@@ -262,11 +262,11 @@ pre-trim spread.
      - all
    * - COMP low after 1500 e
      - 20 ns
-     - 22.8 ns (out of reach)
+     - 22.9 ns (out of reach)
      - ss_cold
    * - Firing minus operating-point threshold
      - 100 e
-     - 150.5 e (out of reach)
+     - 150.4 e (out of reach)
      - tt
    * - HIT for 5% above the firing threshold, 5 ns after CLK
      - hit
@@ -274,7 +274,7 @@ pre-trim spread.
      - all
    * - Firing threshold shift, arrival 4 or 6 ns after CLK
      - 50 e
-     - 0.41 e
+     - 0.18 e
      - tt
    * - Comparator current with COMP high, over rest
      - 1.5
@@ -313,17 +313,17 @@ model's firing threshold with the transistor channel's at mid-code, the row, and
    * - Model minus transistors, mid-code threshold
      - 30 e
      - -9.4 e
-     - 23.1 e
-     - -25.6 e
+     - 23.2 e
+     - -25.7 e
    * - Model minus transistors, code 4
      - printed
      - -29.4 e
-     - -8.2 e
-     - -29.3 e
+     - -8.1 e
+     - -29.4 e
    * - Model minus transistors, code 12
      - printed
-     - 24.4 e
-     - 73.1 e
+     - 24.3 e
+     - 71.8 e
      - -6.8 e
    * - Trim DAC, largest step error
      - 0.5 LSB
@@ -331,7 +331,7 @@ model's firing threshold with the transistor channel's at mid-code, the row, and
      - 0.03
      - 0.02
 
-These come from the model bench in the CI run of commit 5e1ead5, with the drawn CSA, and count a COMP rise only within 19 ns of the charge on both sides. The model's time
+These come from the model bench in the CI run of commit d62f0a7, with the drawn CSA, and count a COMP rise only within 19 ns of the charge on both sides. The model's time
 over threshold is about 51 ns at 8000 e against about 31 ns on the transistors (older figures),
 so it is not used for timing beyond the threshold.
 
@@ -378,8 +378,8 @@ transistor figure of the same procedure is the production dispersion in the resu
 The hit logic's Icarus bench around the model (``tb/``) gives 0 failures, including comparator
 edges 50 ps before and 200 ps after CLK (in RTL; on the mapped cells both edges are lost), and no unknown output after reset. The kit's stock
 OpenROAD flow (``scripts/flow.sh``, sky130hd, slow and fast Liberty corners with a 5% derate)
-routes it with no violation and no antenna violation, with setup slack 0.25 / 1.12 ns and hold
-slack 0.87 / 0.21 ns at the slow / fast corner (CI run).
+routes it with no violation and no antenna violation, with setup slack 0.25 / 1.13 ns and hold
+slack 0.82 / 0.19 ns at the slow / fast corner (CI run).
 
 The CSA is drawn by ``layout/csa.py`` (274 by 28 um, 7788 um2, against 3067 um2 before the slow
 and settling pairs grew to 60 um2 each and C_I to 600 fF), DRC clean in KLayout and Magic and LVS

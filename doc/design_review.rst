@@ -81,7 +81,8 @@ Findings of the first review
      - Logic power is 7.5 to 8.5 uW, not 5 to 6.
      - Minor.
      - Budget updated.
-     - ``power``: total_uw. 42.6 uW at tt.
+     - ``power``: total_uw, 48.6 uW at tt with the hit logic on extracted kit cells (CI run of
+       commit d62f0a7).
    * - R10
      - NMOS trim sinks starve a load after large pulses and bend the top codes.
      - Blocks the sequence with R1, breaks the top codes.
@@ -347,6 +348,11 @@ the channel with the other blocks as schematics.
      - High, a binding row.
      - The settling pair's gate sits behind the first 55 kOhm of the SL string.
      - ``stability``, row fast_loop_pm.
+   * - R34
+     - On extracted kit cells the hit logic put power at 50.2 uW at tt.
+     - High, a binding row.
+     - The latches' D is tied high, so the phase no longer runs through the idle flip-flop.
+     - ``power``: total_uw.
 
 Offset budget at tt
 -------------------

@@ -27,7 +27,7 @@ of C_D and leakage with its shot noise.
 
 ## Results
 
-Figures from `bash .ci/run` on a clean clone of commit 5e1ead5 (`signoff run
+Figures from `bash .ci/run` on a clean clone of commit d62f0a7 (`signoff run
 signoff/taypix.toml`, read from its run folders). The CSA is drawn (`layout/csa.py`, `make gds`)
 and every channel bench simulates its extracted netlist, with the hit logic on extracted kit
 cells and the other blocks as schematics.
@@ -43,29 +43,29 @@ ff_hot.
 | 1200 e hits, 800 e does not (tt) | hit, none | hit, none | met |
 | ENC at 50 fF and 20 nA (estimate from .noise) | at most 150 e | 131.6 / 129.8 / 137.5 e | met |
 | ENC at -20 C (stretch) | at most 100 e | 118.6 / 129.8 / 112.5 e | missed (stretch) |
-| threshold shift, 0 to 20 nA | at most 60 e | 3.3 / 4.2 / 2.7 e | met |
+| threshold shift, 0 to 20 nA | at most 60 e | 3.3 / 4.1 / 2.7 e | met |
 | dispersion after trim, operating points, 40 samples | at most 40 e | 29.3 e | met |
-| dispersion after the production trim, in-time firing thresholds in true charge, 40 samples | at most 40 e | 37.6 e | met |
-| pre-trim spread, operating points / firing (printed) | | 186.6 / 225.6 e | printed |
+| dispersion after the production trim, in-time firing thresholds in true charge, 40 samples | at most 40 e | 37.8 e | met |
+| pre-trim spread, operating points / firing (printed) | | 186.7 / 225.6 e | printed |
 | trim range above mid-code in pre-trim firing spreads | at least 3.5 | 3.69 | met |
 | firing dispersion at the operating-point code | at most 40 e | 79.1 e | out of reach |
-| firing minus operating-point threshold | at most 100 e | 150.5 / 145.9 / 142.3 e | out of reach |
+| firing minus operating-point threshold | at most 100 e | 150.4 / 147.4 / 142.3 e | out of reach |
 | fast-loop phase margin, 10 to 100 fF, SL on OUT | at least 50 deg | 57.7 / 60.2 / 55.9 deg | met |
-| power, clock running, buffer off (tt): the channel's VDD and the charge drawn at its CLK pin, without the column's references | at most 50 uW | 45.5 uW | met |
+| power, clock running, buffer off (tt): the channel's VDD and the charge drawn at its CLK pin, without the column's references | at most 50 uW | 48.6 uW | met |
 | power-up: none, hit, none (50 and 100 fF) | 3 | 3 everywhere | met |
 | baseline 5 us after release, 10 samples (tt), 0 and 20 nA | at most 1 mV | 0.24 mV | met |
-| COMP low within 20 ns of 1500 e | at most 20 ns | 18.2 / 22.8 / 16.6 ns | out of reach |
+| COMP low within 20 ns of 1500 e | at most 20 ns | 18.2 / 22.9 / 16.7 ns | out of reach |
 | 1500 e in two crossings | 2 | 2 / 2 / 2 | met |
 | HIT for a charge 5% above the firing threshold, 5 ns after CLK | 1 | 1 / 1 / 1 | met |
-| firing threshold shift for arrivals 4 and 6 ns after CLK (tt) | at most 50 e | 0.41 e | met |
+| firing threshold shift for arrivals 4 and 6 ns after CLK (tt) | at most 50 e | 0.18 e | met |
 | comparator current with COMP high over rest | at most 1.5 | 1.00 / 1.00 / 6.79 | out of reach |
 | comparator edges on a 6 mV/us ramp | 2 | 2 / 2 / 2 | met |
 | comparator input range with two resting states, 20 samples | at most 3 mV | 0 / 0 / 0 mV | met |
-| model against transistors, mid-code threshold | at most 30 e | -9.4 / 23.1 / -25.6 e | met |
+| model against transistors, mid-code threshold | at most 30 e | -9.4 / 23.2 / -25.7 e | met |
 | DAC step error | at most 0.5 LSB | 0.025 / 0.028 / 0.024 LSB | met |
 | hit logic bench and reset test (Icarus) | 0 | 0, 0 | met |
 | stock flow: route and antenna violations | 0 | 0, 0 | met |
-| setup / hold slack, slow and fast Liberty, 5% derate | at least 0 ns | 0.25 / 0.87, 1.12 / 0.21 ns | met |
+| setup / hold slack, slow and fast Liberty, 5% derate | at least 0 ns | 0.25 / 0.82, 1.13 / 0.19 ns | met |
 
 The datasheet is `doc/datasheet.rst`. The production trim procedure is `taypix/trim.py`
 (`doc/trim_procedure.rst`). The real-number model of the channel is `model/channel_model.sv`,
@@ -91,9 +91,9 @@ dispersion_production holds the spread of the firing thresholds at those codes. 
 operating-point trim of the specification is kept beside it (dispersion_trimmed).
 
 Known weaknesses are listed in `signoff/pending`, each with three recorded attempts in
-`doc/attempts`: the in-time firing threshold sits 142 to 151 e above the operating-point
+`doc/attempts`: the in-time firing threshold sits 142 to 150 e above the operating-point
 threshold, and that gap varies from channel to channel, so an operating-point trim leaves a wide
-firing spread (dispersion_fired_trimmed); at ss_cold COMP falls 22.8 ns after 1500 e; and at
+firing spread (dispersion_fired_trimmed); at ss_cold COMP falls 22.9 ns after 1500 e; and at
 ff_hot the comparator draws several times its resting current while COMP is high with a small
 overdrive. Every one of the trim bench's 40 samples at tt is trimmed, but on other mismatch
 samples at tt a channel still occurs whose comparator needs a much larger overdrive to fire in
@@ -116,7 +116,7 @@ run` on every configuration in `signoff/`, and the pending list):
 
     make test
 
-The sequence deck takes about 3 minutes of one core at a corner, and `make test` about 84 minutes
+The sequence deck takes about 3 minutes of one core at a corner, and `make test` about 87 minutes
 on 8 cores (CI's run of this tree, with the model, the flow and the logic bench). That is over
 the 30 minutes aimed at: the release-settling samples of the startup bench and the trim bench's
 40 samples take about half of it.
