@@ -121,7 +121,7 @@ such diodes at n times the current give the same line.
      - 4 uA
      - pfet_01v8 40/1
    * - VB_DAC
-     - tuned, 71.6 to 90.6 nA
+     - tuned with VTH (see Threshold and trim)
      - pfet_01v8 0.42/10
    * - VB_COMP
      - 1 uA

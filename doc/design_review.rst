@@ -353,6 +353,11 @@ the channel with the other blocks as schematics.
      - High, a binding row.
      - The latches' D is tied high, so the phase no longer runs through the idle flip-flop.
      - ``power``: total_uw.
+   * - R35
+     - The datasheet's VB_DAC reference read 71.6 to 90.6 nA, not the tuned values.
+     - Minor, documents only.
+     - The cell points to Threshold and trim.
+     - Tuned table of ``make thresholds``.
 
 Offset budget at tt
 -------------------
