@@ -4,7 +4,7 @@
 .include ../circuits/test_buffer.spice
 
 .param vref=0.6 vth=0.57 vstart=1 tramp=100n
-* The column's DAC line is not used here; it takes its tt reference.
+* The column's DAC line is not used here; any reference will do.
 .param iref_dac=87.6n
 .param qe=1.602177e-19 charge=1000 wcinj=1.25
 .param cinj={sw_cap_mim_ca*(wcinj+sw_cap_mim_dw*1e6)*(wcinj+sw_cap_mim_dw*1e6)}
