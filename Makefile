@@ -5,7 +5,7 @@ CROSSINGS := ss_hot ff_low_hot ff_low_cold ss_passives_low ff_passives_high
 CROSSING_BENCHES := sequence threshold noise stability leakage preamp_block comparator_block test_buffer_block hit_logic_block
 export TMPDIR ?= /tmp
 
-.PHONY: all sequence test unit signoff noise-schematic pending hit_logic hit-logic-extracted check-generated thresholds review trim-ends mode-change crossings mismatch-corners gds plots logic-params scurves clean
+.PHONY: all sequence test unit signoff noise-schematic pending hit_logic hit-logic-extracted check-generated thresholds review trim-ends mode-change crossings mismatch-corners shares gds plots logic-params scurves clean
 
 all: check-generated
 
@@ -72,7 +72,7 @@ plots: gds hit-logic-extracted
 	klayout -zz -r layout/csa_png.py -rd gds=build/gds/csa.gds -rd png=doc/csa_layout.png
 
 # RUNS OUTSIDE CI
-review: trim-ends mode-change crossings mismatch-corners
+review: trim-ends mode-change crossings mismatch-corners shares
 
 trim-ends: gds hit-logic-extracted
 	for corner in $(CORNERS); do $(SIGNOFF) sim $(CONFIG) trim_ends --corner $$corner || exit 1; done
@@ -87,6 +87,12 @@ crossings: gds hit-logic-extracted
 # The trim bench's 40 samples at the slow and fast corners; CI runs them at tt only.
 mismatch-corners: gds hit-logic-extracted
 	for corner in ss_cold ff_hot; do $(SIGNOFF) sim $(CONFIG) trim --corner $$corner --samples 40 --out build/mismatch/$$corner || exit 1; done
+
+# Shares of the rows out of reach. The firing excess is split by device at tt only.
+SHARE_BENCHES := clear_shares comparator_current_shares fire_shares
+shares: gds hit-logic-extracted
+	for corner in $(CORNERS); do $(SIGNOFF) sim $(CONFIG) $(SHARE_BENCHES) --corner $$corner --out build/shares/$$corner || exit 1; done
+	$(SIGNOFF) sim $(CONFIG) excess_shares --corner tt --out build/shares/excess
 
 clean:
 	rm -rf build

@@ -1,20 +1,10 @@
 comparator block bench
 
-.param trip=0 amp=0 shift=0
+.param trip=0 amp=0
 
-* SUPPLIES
-vsupply vdd 0 {vdd}
-vcolumn vddc 0 {vdd}
-vhalf half 0 {vdd/2}
+.include comparator_rig.spice
 
-* COLUMN STAND-IN
-xref vb vb vddc vddc sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-iref vb 0 1u
-cline vb vddc 1p
-
-* PREAMP STAND-IN
-* The preamp's output common mode at each corner, and its 34 kOhm output resistance.
-vcommon common 0 {(pvt == 1 ? 0.82 : pvt == 2 ? 0.73 : 0.77) - shift}
+* DIFFERENCE
 * Overdrive steps from 100 mV on the far side of the trip point, 300 mV swings held for 30 ns,
 * then a 6 mV/us ramp through the trip point and back.
 vstep step 0 dc 0 ac 1 pwl(
@@ -30,14 +20,6 @@ vstep step 0 dc 0 ac 1 pwl(
 * Threshold-level pulse shaped like the CSA output, 5 ns to its peak.
 bpulse pulse step v = {amp}*u(time-5n)*((time-5n)/5n)*exp(1-(time-5n)/5n)
 vtrip diff pulse dc {trip}
-epos sourcep common diff 0 0.5
-eneg sourcen common diff 0 -0.5
-rpos sourcep inp 34k
-rneg sourcen inn 34k
-
-* DEVICE UNDER TEST
-xdut inp inn out vb vdd 0 comparator
-cload out 0 10f
 
 * INPUT PROBE
 * PINS is the difference at the comparator's own inputs, less the trip point.

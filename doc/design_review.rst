@@ -358,6 +358,12 @@ the channel with the other blocks as schematics.
      - Minor, documents only.
      - The cell points to Threshold and trim.
      - Tuned table of ``make thresholds``.
+   * - R36
+     - The rows out of reach had no budget of shares.
+     - Medium.
+     - Share benches and budgets below. The largest share of comparator_clear_1500e, the CSA's,
+       had no attempt, and attempt 4 aimed at it.
+     - ``make shares``; the trim bench's samples.
 
 Offset budget at tt
 -------------------
@@ -425,6 +431,185 @@ covers the difference. With the firing excess the sum is about 212 e, against a 
 firing spread of 226 e (197 e and 252 e before). The slow amplifier's share is now the smallest of
 the three large ones; what is left is the preamp's pair, whose area the CSA's fast loop cannot
 afford to grow, and the comparator, whose second stage also sets the firing excess.
+
+Budgets of the rows out of reach
+--------------------------------
+
+Each row recorded out of reach is split into shares by the stage or device that makes it. The
+share benches run with ``make shares`` (design benches, no row uses them), on the channel with the
+drawn CSA where the row is a channel row and on the comparator block bench's stand-ins where it
+is a block row. Figures below are from those benches on the design of commit 1ed0c66 unless named otherwise.
+
+comparator_clear_1500e
+   Time from the 1500 e charge to each stage's return through its own switching level
+   (``clear_shares``). The CSA's share is OUT back through VTH, the preamp's is SIG - TH back
+   through zero, the comparator's is SECOND back through the driver's trip point, and the
+   driver's is COMP through half the supply.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Share
+        - ss_cold
+        - tt
+        - ff_hot
+      * - CSA, time over threshold
+        - 11.19 ns
+        - 10.49 ns
+        - 11.17 ns
+      * - Preamp
+        - 1.52 ns
+        - 1.47 ns
+        - 1.40 ns
+      * - Comparator stages
+        - 9.33 ns
+        - 5.77 ns
+        - 3.93 ns
+      * - Driver
+        - 0.83 ns
+        - 0.46 ns
+        - 0.17 ns
+      * - COMP falls (the row)
+        - 22.88 ns
+        - 18.19 ns
+        - 16.66 ns
+
+   The largest share at the binding corner is the CSA's. Attempts 1 to 3 worked on the
+   comparator, the second share. Attempt 4 doubled the feedback's references, which cut the
+   CSA's share to 7.4 ns and the row to 18.6 ns at ss_cold, but took ENC to 150.6 e and the fast
+   loop to 35.7 deg at ff_hot.
+
+fire_minus_op
+   The gap between the in-time firing threshold and the operating-point threshold, split at the
+   firing charge (``fire_shares``). The preamp's share is what its pulse response gives up
+   against its DC gain (1.58 at tt). The comparator's share is how far its input must be carried
+   past the static trip for COMP to rise within 19 ns. Both are referred to charge through the
+   preamp's DC gain and the CSA's charge gain.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Share
+        - tt
+        - ss_cold
+        - ff_hot
+      * - Preamp pulse loss
+        - 52.9 e (2.02 mV)
+        - 74.9 e (2.71 mV)
+        - 37.6 e (1.43 mV)
+      * - Comparator dynamic excess
+        - 96.8 e (3.70 mV)
+        - 71.7 e (2.60 mV)
+        - 103.8 e (3.95 mV)
+      * - Left over
+        - 0.8 e
+        - 0.8 e
+        - 0.8 e
+      * - fire_minus_op (the row)
+        - 150.4 e
+        - 147.4 e
+        - 142.3 e
+
+   The largest share at tt, where the row binds, is the comparator's. Attempts 1 and 3 cut the
+   comparator's mirror for a larger swing at FIRST, and attempt 2 narrowed the preamp pair.
+
+dispersion_fired_trimmed
+   At each sample's trimmed code the firing threshold is the operating-point threshold plus the
+   firing excess. Over the trim bench's 40 samples (CI run of 1ed0c66, per-sample trimmed_e and
+   fired_trimmed_e) the trimmed operating points spread by 29.3 e and the excess by 73.3 e, with a
+   correlation of 0.006. The excess is 86% of the variance of the 79.1 e.
+
+   The excess by device, from ``excess_shares`` at tt: each device's threshold is moved by one
+   sigma of the kit's mismatch (its matching constant over the root of the gate area) in either
+   direction, and the excess is bisected to 0.04 mV on the block bench's CSA-shaped pulse.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Device
+        - W/L (um)
+        - Sigma of threshold
+        - Excess per sigma
+        - Share of variance
+      * - XM7, XM8 (output mirror)
+        - 0.42/0.5
+        - 16.1 mV
+        - 0.80, 0.82 mV
+        - 71%
+      * - XMCL (rest clamp)
+        - 0.42/0.15
+        - 55.5 mV
+        - 0.47 mV
+        - 12%
+      * - XMB (bias)
+        - 2/1
+        - 2.8 mV
+        - 0.35 mV
+        - 7%
+      * - XM5 (second-stage pair)
+        - 0.42/0.35
+        - 15.3 mV
+        - 0.27 mV
+        - 4%
+      * - XMR (bias)
+        - 1/2
+        - 4.1 mV
+        - 0.27 mV
+        - 4%
+      * - XM6, XMT, XMT2
+        -
+        -
+        - 0.08 to 0.12 mV
+        - 2%
+      * - XM1 to XM4, XMCH
+        -
+        -
+        - 0.02 mV or less
+        - 0.1%
+
+   The root sum of these linear shares is 1.36 mV, less than the 2.1 mV spread of the comparator
+   block bench's own firing excess (40 ns window) over 20 mismatch samples at tt, because the output mirror acts one-sidedly: the
+   excess rises by 1.1 mV at +1 sigma of XM8 but falls by 0.5 mV at -1 sigma. The output mirror
+   is the largest share. Attempts 2 and 3 enlarged the second stage, the mirror with it.
+
+comparator_high_current
+   Supply current by branch at ff_hot (``comparator_current_shares``), at rest and with COMP high
+   at 1 to 20 mV of overdrive. The branches add up to the supply's current within 0.6 nA.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Branch
+        - At rest
+        - 1 mV
+        - 20 mV
+        - Share of the rise
+      * - Driver inverter, through current
+        - 0.15 uA
+        - 22.34 uA
+        - 3.59 uA
+        - 100%
+      * - Mirror loads XM3, XM4
+        - 2.28 uA
+        - 2.26 uA
+        - 2.28 uA
+        - -0.1%
+      * - Tail source XMT2, bias XMR
+        - 1.39 uA
+        - 1.39 uA
+        - 1.39 uA
+        - 0
+      * - Total (the row's ratio)
+        - 3.83 uA
+        - 26.00 uA (6.79)
+        - 7.26 uA (1.90)
+        -
+
+   With COMP high the high clamp holds SECOND at 0.63 to 0.80 V, against the driver's trip
+   point of 0.85 V, so both of the driver's devices conduct. At tt and ss_cold SECOND sits 0.35 V
+   or more below the trip point and the ratio is 1.0. Every attempt aimed at this share: a
+   current-limited driver, hysteresis that snaps SECOND to a rail, and a cascoded stage that
+   gives SECOND the gain to reach one.
 
 Crossings
 ---------

@@ -116,8 +116,8 @@ run` on every configuration in `signoff/`, and the pending list):
 
     make test
 
-The sequence deck takes about 3 minutes of one core at a corner, and `make test` about 87 minutes
-on 8 cores (CI's run of this tree, with the model, the flow and the logic bench). That is over
+The sequence deck takes about 3 minutes of one core at a corner, and `make test` 47 to 87 minutes
+on 8 cores (CI's runs of this tree, with the model, the flow and the logic bench). That is over
 the 30 minutes aimed at: the release-settling samples of the startup bench and the trim bench's
 40 samples take about half of it.
 
@@ -131,3 +131,5 @@ mid-code, and the column's DAC reference so that one code step moves the in-time
 threshold by 134 e, and writes `benches/thresholds.spice`. `make review` runs the cases that CI
 leaves out: the trim DAC's end codes and the mode change at every corner, the crossings of the
 corners' ranges, and the trim bench's 40 samples at ss_cold and ff_hot (`make mismatch-corners`).
+`make shares`, also part of `make review`, runs the share benches of the rows out of reach, whose
+budgets are in the design review.
