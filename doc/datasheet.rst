@@ -382,9 +382,12 @@ routes it with no violation and no antenna violation, with setup slack 0.25 / 1.
 slack 0.82 / 0.19 ns at the slow / fast corner (CI run).
 
 The CSA is drawn by ``layout/csa.py`` (274 by 28 um, 7788 um2, against 3067 um2 before the slow
-and settling pairs grew to 60 um2 each and C_I to 600 fF), DRC clean in KLayout and Magic and LVS
-matched in netgen (``signoff run signoff/csa.toml``, SIGNOFF PASS). Its length is more than a
-pixel pitch would allow, and folding it belongs to the next drawing work.
+and settling pairs grew to 60 um2 each and C_I to 600 fF), DRC clean in the kit's KLayout deck and
+in Magic's full rules and LVS matched in netgen (``signoff run signoff/csa.toml``, SIGNOFF PASS).
+Its length is more than a pixel pitch would allow, and folding it belongs to the next drawing
+work. The implants' enclosure of diffusion and tap (nsd.5a, psd.5a, 0.125 um) is not in the kit's
+KLayout deck, and Magic does not check it at the ends of a tap; a one-off KLayout region check of
+the GDS of ``make gds``, not part of CI, finds no enclosure under 0.125 um.
 
 Plots
 -----

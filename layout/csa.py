@@ -145,6 +145,7 @@ TRACK = 0.28
 PITCH = 0.60
 RAIL_GAP = 0.50         # widest diffusion to tap
 TAP_H = 0.41
+IMPLANT_OVER = 0.125    # nsdm/psdm past diffusion or tap
 ISLAND_GAP = 0.60
 DUMMY_GAP = 0.35
 PAD_LOW, PAD_HIGH = 0.17, 0.50   # gate contact poly, from the diffusion edge
@@ -303,7 +304,8 @@ class Row:
         edge = -(self.width + RAIL_GAP / 2)
         self.rect(wells[0], x0, edge, x1, 0.25)
         tap_top = -(self.width + RAIL_GAP)
-        self.rect(TAP, x0, tap_top, x1, tap_top - TAP_H)
+        # tap ends inside the implants
+        self.rect(TAP, x0 + IMPLANT_OVER, tap_top, x1 - IMPLANT_OVER, tap_top - TAP_H)
         self.rect(wells[1], x0, edge, x1, tap_top - TAP_H - 0.25)
         centre = tap_top - TAP_H / 2
         self.rect(LI, x0, centre - 0.165, x1, centre + 0.165)
