@@ -32,10 +32,10 @@ signoff/taypix.toml`, read from its run folders). The CSA is drawn (`layout/csa.
 and every channel bench simulates its extracted netlist, with the hit logic on extracted kit
 cells and the other blocks as schematics.
 signoff/csa.toml checks the drawing (DRC clean in the kit's KLayout deck and Magic, LVS matched,
-SIGNOFF PASS) and its charge gain alone; the implants' enclosure of diffusion and tap is outside
-those decks (the datasheet's Results section). VTH, the trim target and the DAC reference at each
-corner come from `make thresholds`. Every open item is listed in `signoff/pending`. Figures are
-tt / ss_cold / ff_hot.
+SIGNOFF PASS) and its charge gain alone; neither deck checks the implants' enclosure at a tap's
+ends (the datasheet's Results section). VTH, the trim target and the DAC reference at each corner
+come from `make thresholds`. Every open item is listed in `signoff/pending`. Figures are tt /
+ss_cold / ff_hot.
 
 | Row | Limit | Figure | Status |
 |---|---|---|---|
